@@ -1,0 +1,1 @@
+"""LOBAR measurement and bench scripts."""

@@ -1,0 +1,145 @@
+"""Frequency, power and amplitude of the LOBAR output from transient waveforms."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or a table that cannot give the figure asked for."""
+
+
+def read_waves(path, columns):
+    """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) into arrays."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+
+    header = [name.lower() for name in lines[0].split()]
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first column is not time")
+    wanted = ["time"] + [name.lower() for name in columns]
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: expected {len(header)} fields, got {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: non-finite value")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: table[:, header.index(name)] for name in wanted}
+
+
+def rising_crossings(time, signal, level=0.0):
+    """Times at which the signal rises through the level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float) - level
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal must be equal arrays of two or more points")
+    below = signal[:-1] < 0
+    above = signal[1:] >= 0
+    index = np.nonzero(below & above)[0]
+    fraction = -signal[index] / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _window(time, signal, start, stop):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if stop <= start:
+        raise MeasureError("window stops before it starts")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    keep = (time >= start) & (time <= stop)
+    return time[keep], signal[keep]
+
+
+def periods(time, signal, start, stop, min_cycles=5):
+    """Periods between successive rising zero crossings inside the window."""
+    window_time, window_signal = _window(time, signal, start, stop)
+    edges = rising_crossings(window_time, window_signal)
+    if edges.size < min_cycles + 1:
+        raise MeasureError(f"{edges.size} rising crossings in the window, need {min_cycles + 1}")
+    return np.diff(edges)
+
+
+def frequency(time, signal, start, stop, min_cycles=5):
+    """Mean frequency from the first and last rising crossings in the window (Hz)."""
+    window_time, window_signal = _window(time, signal, start, stop)
+    edges = rising_crossings(window_time, window_signal)
+    if edges.size < min_cycles + 1:
+        raise MeasureError(f"{edges.size} rising crossings in the window, need {min_cycles + 1}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def period_spread_pct(time, signal, start, stop, min_cycles=5):
+    """Spread of the periods in the window, (max - min) / mean in percent."""
+    spans = periods(time, signal, start, stop, min_cycles)
+    return 100.0 * (spans.max() - spans.min()) / spans.mean()
+
+
+def fundamental(time, signal, freq, stop, cycles):
+    """Peak amplitude of the component at freq over whole cycles ending at stop."""
+    if freq <= 0 or cycles < 1:
+        raise MeasureError("frequency and cycle count must be positive")
+    start = stop - cycles / freq
+    window_time, window_signal = _window(time, signal, start, stop)
+    points = max(64 * int(cycles), 256)
+    grid = np.linspace(start, stop, points, endpoint=False)
+    samples = np.interp(grid, window_time, window_signal)
+    phasor = np.exp(-2j * np.pi * freq * grid)
+    return 2.0 * abs(np.mean(samples * phasor))
+
+
+def power_dbm(amplitude, resistance=100.0):
+    """Power of a sine of the given peak amplitude into the resistance, in dBm."""
+    if amplitude <= 0 or resistance <= 0:
+        raise MeasureError("amplitude and resistance must be positive")
+    return 10.0 * math.log10(amplitude ** 2 / (2.0 * resistance) / 1e-3)
+
+
+def cycle_amplitudes(time, signal):
+    """Half the peak-to-peak swing of each cycle between rising crossings, at the cycle's end."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    edges = rising_crossings(time, signal)
+    ends, amplitudes = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        keep = (time >= first) & (time <= last)
+        if np.count_nonzero(keep) < 4:
+            continue
+        ends.append(last)
+        amplitudes.append(0.5 * (signal[keep].max() - signal[keep].min()))
+    return np.array(ends), np.array(amplitudes)
+
+
+def settle_time(time, signal, enable, final_start, final_stop, share=0.9):
+    """Time from enable until the cycle amplitude stays at or above share of its final value."""
+    ends, amplitudes = cycle_amplitudes(time, signal)
+    final = (ends >= final_start) & (ends <= final_stop)
+    if np.count_nonzero(final) < 5:
+        raise MeasureError("fewer than five cycles in the final window")
+    target = share * amplitudes[final].mean()
+    low = np.nonzero((amplitudes < target) & (ends <= final_stop))[0]
+    if low.size == 0:
+        first = 0
+    else:
+        first = low[-1] + 1
+    if first >= len(ends) or ends[first] > final_start:
+        raise MeasureError("amplitude does not settle before the final window")
+    return ends[first] - enable, amplitudes[final].mean()

@@ -1,0 +1,120 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lobar import measure, startup
+from lobar.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+FREQ = 77e9
+
+
+def uneven_grid(stop, step=0.3e-12, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = step * (0.5 + rng.random(int(1.2 * stop / step)))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop - 0.1 * step], stop)
+
+
+def test_rising_crossings_fall_on_whole_periods():
+    time = uneven_grid(0.2e-9)
+    edges = measure.rising_crossings(time, np.sin(2 * np.pi * FREQ * time + 0.1))
+    expected = (np.arange(1, edges.size + 1) - 0.1 / (2 * np.pi)) / FREQ
+    assert np.allclose(edges, expected, atol=0.02e-12)
+
+
+def test_rising_crossings_ignore_falling_edges():
+    time = uneven_grid(0.2e-9)
+    rising = measure.rising_crossings(time, np.sin(2 * np.pi * FREQ * time + 0.1))
+    falling = measure.rising_crossings(time, -np.sin(2 * np.pi * FREQ * time + 0.1))
+    count = min(rising.size, falling.size)
+    assert np.allclose(rising[:count] - falling[:count], 0.5 / FREQ, atol=0.02e-12)
+
+
+def test_frequency_of_known_sine():
+    time = uneven_grid(1e-9)
+    signal = 0.3 * np.sin(2 * np.pi * FREQ * time)
+    assert measure.frequency(time, signal, 0.2e-9, 1e-9) == pytest.approx(FREQ, rel=1e-4)
+
+
+def test_frequency_needs_cycles():
+    time = uneven_grid(1e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, 1e-3 * np.ones_like(time), 0.2e-9, 1e-9)
+
+
+def test_fundamental_and_power_of_known_sine():
+    time = uneven_grid(1e-9)
+    signal = 0.3 * np.sin(2 * np.pi * FREQ * time) + 0.05 * np.sin(2 * np.pi * 2 * FREQ * time) + 0.9
+    amplitude = measure.fundamental(time, signal, FREQ, 1e-9, 40)
+    assert amplitude == pytest.approx(0.3, rel=5e-3)
+    assert measure.power_dbm(amplitude, 100.0) == pytest.approx(10 * math.log10(0.09 / 200 / 1e-3), abs=0.02)
+
+
+def test_power_rejects_nonsense():
+    with pytest.raises(MeasureError):
+        measure.power_dbm(0.0)
+    with pytest.raises(MeasureError):
+        measure.fundamental([0, 1e-12], [0, 1], FREQ, 1e-12, 1)
+
+
+def test_period_spread_of_clean_and_stretched_sine():
+    time = np.linspace(0, 1e-9, 20001)
+    phase = 2 * np.pi * FREQ * time
+    assert measure.period_spread_pct(time, np.sin(phase), 0.1e-9, 1e-9) < 0.01
+    stretched = np.where(time > 0.5e-9, phase - 2 * np.pi * FREQ * 0.13e-12, phase)
+    stretched = np.where((time > 0.5e-9) & (time < 0.5e-9 + 0.13e-12), 2 * np.pi * FREQ * 0.5e-9, stretched)
+    spread = measure.period_spread_pct(time, np.sin(stretched), 0.1e-9, 1e-9)
+    assert spread == pytest.approx(100 * 0.13e-12 * FREQ, rel=0.05)
+
+
+def test_settle_time_of_growing_sine():
+    tau = 0.4e-9
+    enable = 0.2e-9
+    time = uneven_grid(12e-9)
+    envelope = 0.25 * (1 - np.exp(-np.clip(time - enable, 0, None) / tau))
+    signal = envelope * np.sin(2 * np.pi * FREQ * time)
+    t90, final = measure.settle_time(time, signal, enable, 10e-9, 12e-9)
+    assert final == pytest.approx(0.25, rel=2e-3)
+    assert t90 == pytest.approx(tau * math.log(10), abs=1.5 / FREQ)
+
+
+def test_settle_time_fails_when_still_growing():
+    time = uneven_grid(12e-9)
+    signal = np.exp(time / 1e-9) * np.sin(2 * np.pi * FREQ * time)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, signal, 0.2e-9, 10e-9, 12e-9)
+
+
+@pytest.mark.parametrize("name", ["empty.txt", "garbled.txt", "missing_column.txt", "short_row.txt",
+                                  "time_backwards.txt", "no_such_file.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_waves(CASES / name, ["v(outp)", "v(outn)"])
+
+
+def write_table(path, time, outp, outn):
+    with open(path, "w") as handle:
+        handle.write(" time v(outp) v(outn)\n")
+        for row in zip(time, outp, outn):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_startup_figures_of_synthetic_output(tmp_path):
+    tau = 0.3e-9
+    time = uneven_grid(12e-9, step=0.5e-12)
+    envelope = 0.2 * (1 - np.exp(-np.clip(time - startup.ENABLE_S, 0, None) / tau))
+    half = 0.5 * envelope * np.sin(2 * np.pi * FREQ * time)
+    write_table(tmp_path / "startup.txt", time, 1.5 + half, 1.5 - half)
+    values = startup.figures(tmp_path / "startup.txt")
+    assert values["freq_ghz"] == pytest.approx(77.0, rel=1e-4)
+    assert values["pout_dbm"] == pytest.approx(10 * math.log10(0.04 / 200 / 1e-3), abs=0.1)
+    assert values["t90_ns"] == pytest.approx(1e9 * tau * math.log(10), abs=1e9 * 1.5 / FREQ)
+    assert values["period_spread_pct"] < 0.1
+
+
+def test_startup_fails_without_waveform(tmp_path):
+    with pytest.raises(MeasureError):
+        startup.figures(tmp_path / "startup.txt")
