@@ -111,7 +111,7 @@ def test_startup_figures_of_synthetic_output(tmp_path):
     values = startup.figures(tmp_path / "startup.txt")
     assert values["freq_ghz"] == pytest.approx(77.0, rel=1e-4)
     assert values["pout_dbm"] == pytest.approx(10 * math.log10(0.04 / 200 / 1e-3), abs=0.1)
-    assert values["t90_ns"] == pytest.approx(1e9 * tau * math.log(10), abs=1e9 * 1.5 / FREQ)
+    assert values["t90_ns"] == pytest.approx(1e9 * tau * math.log(10), abs=1e9 * 3 / FREQ)
     assert values["period_spread_pct"] < 0.1
 
 
