@@ -32,7 +32,72 @@ i4 e4 0 8m
 
 .option method=gear reltol=1e-4
 .control
+set ok = 0
+
+* disabled: the pwl is still low at the operating point
 op
-print -i(vc1)*1e3 -i(vd1)*1e3 v(vbb) v(vgb) v(vcas) -i(vbias)*1e3 v(e3) v(iref) v(x1.pg) v(x1.ycas) v(x1.enb) v(en)
+if length(v(vbb)) eq 1
+  let icore_off_ua = i(vc1)*1e6
+  let ibias_off_ua = -i(vbias)*1e6
+  set icore_off = "$&icore_off_ua"
+  set ibias_off = "$&ibias_off_ua"
+  set ok = 1
+end
+
+* enable step
+tran 10p 30n
+if length(v(vbb)) gt 1
+  let tend = time[length(time)-1]
+  let vdig_v = v(en_drv)[length(time)-1]
+  if tend ge 29.9e-9
+    if $ok eq 1
+      set ok = 2
+    end
+  end
+end
+
+* enabled, with the pwl held high
+if $ok eq 2
+  alter @ven[pwl] = [ 0 $&vdig_v 1e-9 $&vdig_v ]
+  op
+  if length(v(vbb)) eq 1
+    let icore_ma = i(vc1)*1e3
+    let ibuf_ma = -i(vd1)*1e3
+    let ibias_ma = -i(vbias)*1e3
+    set icore = "$&icore_ma"
+    set ibuf = "$&ibuf_ma"
+    set vbbf = "$&v(vbb)"
+    set vgbf = "$&v(vgb)"
+    set vcasf = "$&v(vcas)"
+    set ibias = "$&ibias_ma"
+    set vemit = "$&v(e3)"
+    set ok = 3
+  end
+end
+
+* settling of vbb after the enable edge at 2 ns
+if $ok eq 3
+  setplot tran1
+  let late = abs(v(vbb)/$vbbf - 1) gt 0.01
+  let tlast = vecmax(time*late)
+  if tlast lt 25n
+    let tsettle_ns = (tlast - 2n)*1e9
+    set tsettle = "$&tsettle_ns"
+    set ok = 4
+  end
+end
+
+if $ok eq 4
+  echo "icore_ma = $icore"
+  echo "ibuf_ma = $ibuf"
+  echo "vbb_v = $vbbf"
+  echo "vgb_v = $vgbf"
+  echo "vcas_v = $vcasf"
+  echo "vcas_emitter_v = $vemit"
+  echo "ibias_ma = $ibias"
+  echo "icore_off_ua = $icore_off"
+  echo "ibias_off_ua = $ibias_off"
+  echo "tsettle_ns = $tsettle"
+end
 .endc
 .end

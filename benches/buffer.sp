@@ -1,6 +1,6 @@
 lobar buffer driven from the core collectors
 
-.param f0=77g lc=55p lg=100p ls=20p lo=250p iamp=3m
+.param f0=77g lc=55p lg=50p ls=20p lo=250p
 
 vvcc vcc 0 {vdd}
 vvgb vgb 0 0.7
@@ -11,7 +11,7 @@ xlcp colp vcc inductor l={lc}
 xlcn coln vcc inductor l={lc}
 xcsp colp 0 cparasitic c=15f
 xcsn coln 0 cparasitic c=15f
-idrive colp coln dc 0 sin(0 {iamp} {f0})
+idrive colp coln dc 0 sin(0 10m {f0})
 
 * gate inductors
 xlgp colp inp inductor l={lg}
@@ -34,12 +34,13 @@ rload outp outn 100
 
 .control
 set ibias = 8e-3
-set vdstarget = 0.5
+set vdstarget = 0.6
 set vgbv = 0.7
 set vcasv = 1.4
 
 * bias search
-* the bias block is a replica, so vgb and vcas are searched here for 8 mA and the target drain voltage
+* vgb and vcas are searched for 8 mA and the drain target, as the bias block's replica will set them.
+* every op starts from an empty plot, so a failed op leaves nothing stale to read
 repeat 3
   set lo = 0.3
   set hi = 1.2
@@ -47,6 +48,7 @@ repeat 3
     let mid = ($lo + $hi) / 2
     set vgbv = "$&mid"
     alter vvgb dc = $vgbv
+    destroy all
     op
     if i(vsp) > $ibias
       set hi = $vgbv
@@ -60,6 +62,7 @@ repeat 3
     let mid = ($lo + $hi) / 2
     set vcasv = "$&mid"
     alter vvcas dc = $vcasv
+    destroy all
     op
     if v(xdut.dp) > $vdstarget
       set hi = $vcasv
@@ -68,6 +71,7 @@ repeat 3
     end
   end
 end
+destroy all
 op
 let ierr = abs(i(vsp) - $ibias)
 let verr = abs(v(xdut.dp) - $vdstarget)
@@ -82,36 +86,60 @@ end
 let vds = v(xdut.dp)
 set vdsv = "$&vds"
 
-* 64 points a period, 80 periods
-tran 0.2029221p 1.038961n 0 0.2029221p
-let tlast = time[length(time) - 1]
-if tlast < 1.0389n
-  echo "error: transient stopped early"
+* drive scaled until the collector swing is 0.14 V peak
+set amp = 10e-3
+set settled = 0
+repeat 4
+  destroy all
+  alter @idrive[sin] = [ 0 $amp 77g ]
+
+  * 64 points a period, 80 periods
+  tran 0.2029221p 1.038961n 0 0.2029221p
+  let tlast = time[length(time) - 1]
+  if tlast < 1.0389n
+    echo "error: transient stopped early"
+    quit 1
+  end
+  let vcep = v(outp) - v(xdut.dp)
+  let vcen = v(outn) - v(xdut.dn)
+  let vcemax = vecmax(vcep)
+  if vecmax(vcen) > vcemax
+    let vcemax = vecmax(vcen)
+  end
+  set vcemaxv = "$&vcemax"
+
+  * fundamentals over the last 20 periods
+  linearize v(outp) v(outn) v(colp) v(coln) i(vvcc)
+  if length(time) < 5120
+    echo "error: short linearized run"
+    quit 1
+  end
+  let k = vector(1280)
+  let phase = 2 * pi * k / 64
+  let vout = v(outp) - v(outn)
+  let vcol = v(colp) - v(coln)
+  let out = vout[3840,5119]
+  let col = vcol[3840,5119]
+  let outa = 2 * sqrt(mean(out * cos(phase))^2 + mean(out * sin(phase))^2)
+  let cola = 2 * sqrt(mean(col * cos(phase))^2 + mean(col * sin(phase))^2)
+  let ivcc = i(vvcc)
+  let idd = -mean(ivcc[3840,5119]) * 1e3
+  let pout = 10 * log10(outa^2 / 200 / 1e-3)
+  let gain = 20 * log10(outa / cola)
+  let vcolpk = cola / 2
+  let amperr = abs(vcolpk / 0.14 - 1)
+  if amperr < 0.01
+    set settled = 1
+    break
+  end
+  let newamp = $amp * 0.14 / vcolpk
+  set amp = "$&newamp"
+end
+if $settled = 0
+  echo "error: collector swing did not settle at 0.14 V"
   quit 1
 end
-let vcep = v(outp) - v(xdut.dp)
-let vcen = v(outn) - v(xdut.dn)
-let vcemax = vecmax(vcep)
-if vecmax(vcen) > vcemax
-  let vcemax = vecmax(vcen)
-end
-set vcemaxv = "$&vcemax"
-
-* fundamentals over the last 20 periods
-linearize
-let k = vector(1280)
-let phase = 2 * pi * k / 64
-let vout = v(outp) - v(outn)
-let vcol = v(colp) - v(coln)
-let out = vout[3840,5119]
-let col = vcol[3840,5119]
-let outa = 2 * sqrt(mean(out * cos(phase))^2 + mean(out * sin(phase))^2)
-let cola = 2 * sqrt(mean(col * cos(phase))^2 + mean(col * sin(phase))^2)
-let ivcc = i(vvcc)
-let idd = -mean(ivcc[3840,5119]) * 1e3
-let pout = 10 * log10(outa^2 / 200 / 1e-3)
-let gain = 20 * log10(outa / cola)
-let vcolpk = cola / 2
+let iamp = $amp * 1e3
 
 echo "pout_dbm = $&pout"
 echo "gain_db = $&gain"
@@ -121,6 +149,7 @@ echo "vds_dc_v = $vdsv"
 echo "vgb_v = $vgbv"
 echo "vcas_v = $vcasv"
 echo "vcol_pk_v = $&vcolpk"
+echo "idrive_ma = $&iamp"
 .endc
 
 .end

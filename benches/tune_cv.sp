@@ -1,8 +1,8 @@
 lobar_tune varactor C and Q at 77 GHz, large signal
 
-.param fdrv=77g vbase=1.4 vpk=0.3
-.param tper={1/fdrv} tstart={20/fdrv} tstop={40/fdrv}
-.param scale_ff={1e15/(vpk*2*3.14159265*fdrv*20/fdrv/2)}
+.param fdrv=77g vbase=1.4 vpk=0.3 periods=20
+.param tper={1/fdrv} tstart={20*tper} tstop={tstart+periods*tper}
+.param scale_ff={1e15/(periods*3.14159265*vpk)}
 
 * reference phases
 vcos cosine 0 sin(0 1 {fdrv} 0 0 90)
@@ -86,14 +86,14 @@ bvarxs pvxs 0 v=(i(vupx)+i(vunx))*v(sine)
 .meas tran cvar_v0_ff param='var0_cos*scale_ff'
 .meas tran cvar_vmid_ff param='varm_cos*scale_ff'
 .meas tran cvar_vmax_ff param='varx_cos*scale_ff'
-.meas tran qvar_v0 param='var0_cos/var0_sin'
-.meas tran qvar_vmid param='varm_cos/varm_sin'
-.meas tran qvar_vmax param='varx_cos/varx_sin'
 .meas tran cvar_change_pct param='100*(1-varx_cos/var0_cos)'
 .meas tran ctot_v0_ff param='tot0_cos*scale_ff'
 .meas tran ctot_vmid_ff param='totm_cos*scale_ff'
 .meas tran ctot_vmax_ff param='totx_cos*scale_ff'
-.meas tran qtot_v0 param='tot0_cos/tot0_sin'
-.meas tran qtot_vmax param='totx_cos/totx_sin'
+* The tuning pins miss the varactor substrate current, which is mostly in phase,
+* so Q is taken from the whole side at band code 0 and reads low.
+.meas tran qvar_v0 param='tot0_cos/tot0_sin'
+.meas tran qvar_vmid param='totm_cos/totm_sin'
+.meas tran qvar_vmax param='totx_cos/totx_sin'
 
 .end

@@ -1,37 +1,48 @@
 .subckt lobar_bias iref en vbb vgb vcas vcc gnd
 
 * enable inverter
-xrinv vcc enb gnd rhigh w=0.5u l=30u
-xminv enb en gnd gnd sg13_hv_nmos w=1u l=0.45u
+xrinv vcc enb gnd rhigh w=0.5u l=30u ; about 80k, 22 ua while enabled
+xminv enb en gnd gnd sg13_hv_nmos w=4u l=0.45u ; enb under 40 mv at en = 1.08 v, pulls the header gate down in about 1 ns
+
+* switched supply
+* every mirror pmos sits on vccsw, which is grounded while disabled. an off lv pmos
+* with its source on vcc and its drain at 0 v would see the full rail on its gate.
+xmhead vccsw enb vcc vcc sg13_hv_pmos w=200u l=0.45u ng=40 ; 50 to 90 mv drop at 1 ma; 100u starved the vbb pull-up at slow_cold
 
 * core base reference
-xqref iref vbb eref gnd npn13G2 Nx=1
-xrref eref gnd gnd rsil w=0.5u l=85u
-xmfb gnd iref vbb vbb sg13_lv_pmos w=40u l=0.13u ng=8
-xmup vbb pg vcc vcc sg13_lv_pmos w=20u l=0.5u ng=4
-xqkick iref iref vbb gnd npn13G2 Nx=1
+xqref iref vbb eref gnd npn13G2 Nx=1 ; 0.5 ma from iref, about 85 mv below the core vbe
+xrref eref gnd gnd rsil w=0.5u l=88.3u ; 27.4 r_e, ratio 24 plus the vbe offset, 12.0 ma core current at tt
+xmfb sinkb iref vbb vbb sg13_lv_pmos w=40u l=0.13u ng=8 ; low vgs keeps qref vce above 0.32 v
+xqsb sinkb sinkb gnd gnd npn13G2 Nx=1 ; lifts the drain so the 2.2 v startup peak on iref stays under the lv gate rating
+xmup vbb pg vccsw vccsw sg13_lv_pmos w=80u l=0.5u ng=16 ; 380 ua, about three times the two core base currents at 20 ma
+* the diode feeds iref into vbb until qref takes the current over, then sits
+* reverse biased by about 0.45 v.
+xqkick iref iref vbb gnd npn13G2 Nx=1 ; startup
 
 * derived current
-xqx pg vbb ex gnd npn13G2 Nx=1
-xrx ex gnd gnd rsil w=0.5u l=220u
-xmpg pg pg vcc vcc sg13_lv_pmos w=20u l=0.5u ng=4
+xqx pg vbb ex gnd npn13G2 Nx=1 ; 0.2 ma copy of iref
+xrx ex gnd gnd rsil w=0.5u l=228.8u ; 2.6 rref, same rsil family as rref
+xmpg pg pg vccsw vccsw sg13_lv_pmos w=40u l=0.5u ng=8 ; pg stays near 1 v at slow_cold, so qx keeps out of saturation
 
 * buffer gate bias
-xmgo vgb pg vcc vcc sg13_lv_pmos w=20u l=0.5u ng=4
-xmgd vgb vgb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xmgo vgb pg vccsw vccsw sg13_lv_pmos w=40.8u l=0.5u ng=8 ; 2 percent over the master trims ibuf to 8.0 ma
+xmgd vgb vgb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ; 1/40 of the 40 um buffer device at 0.2 ma
 
 * cascode base reference
-xmco ycas pg vcc vcc sg13_lv_pmos w=20u l=0.5u ng=4
-xqc ycas vcas ec gnd npn13G2 Nx=1
-xrc ec gnd gnd rppd w=1u l=11u
-xmfc gnd ycas vcas vcas sg13_lv_pmos w=40u l=0.13u ng=8
-xmcup vcas pg vcc vcc sg13_lv_pmos w=20u l=0.5u ng=4
+xmco ycas pg vccsw vccsw sg13_lv_pmos w=40u l=0.5u ng=8 ; 0.2 ma into qc
+xqc ycas vcas ec gnd npn13G2 Nx=1 ; vbe reference for the cascode
+xrc ec gnd gnd rppd w=1u l=13u ; rppd for its low tempco, buffer drain at 0.50 v at tt
+xmfc sinkc ycas vcas vcas sg13_lv_pmos w=40u l=0.13u ng=8 ; same follower as on vbb
+xqsc sinkc sinkc gnd gnd npn13G2 Nx=1 ; lifts the follower drain
+xmcup vcas pg vccsw vccsw sg13_lv_pmos w=40u l=0.5u ng=8 ; 190 ua, room for 2 x 40 ua of cascode base current
 
-* disable clamps
-xmsi iref enb gnd gnd sg13_hv_nmos w=4u l=0.45u
-xmsb vbb enb gnd gnd sg13_hv_nmos w=2u l=0.45u
-xmsg vgb enb gnd gnd sg13_hv_nmos w=1u l=0.45u
-xmsc vcas enb gnd gnd sg13_hv_nmos w=2u l=0.45u
-xmsy ycas enb gnd gnd sg13_hv_nmos w=1u l=0.45u
+* disable pull-downs
+xmsi iref enb gnd gnd sg13_hv_nmos w=4u l=0.45u ; takes the 0.5 ma reference at 0.42 v
+xmsb vbb enb gnd gnd sg13_hv_nmos w=2u l=0.45u ; core off below 1 na
+xmsg vgb enb gnd gnd sg13_hv_nmos w=1u l=0.45u ; only leakage to hold
+xmsc vcas enb gnd gnd sg13_hv_nmos w=2u l=0.45u ; discharges the cascode bases
+xmsy ycas enb gnd gnd sg13_hv_nmos w=1u l=0.45u ; only leakage to hold
+xmss vccsw enb gnd gnd sg13_hv_nmos w=1u l=0.45u ; only leakage to hold
+xmsp pg enb gnd gnd sg13_hv_nmos w=1u l=0.45u ; only leakage to hold
 
 .ends lobar_bias

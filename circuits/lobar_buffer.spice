@@ -1,19 +1,19 @@
 .subckt lobar_buffer inp inn sourcep sourcen outp outn vgb vcas gnd
 
 * input coupling
-xccp inp gp cap_cmim w=12u l=12u
-xccn inn gn cap_cmim w=12u l=12u
-xrgp vgb gp gnd rppd w=0.5u l=10u
-xrgn vgb gn gnd rppd w=0.5u l=10u
+xccp inp gp cap_cmim w=12u l=12u               ; 216 ff against about 60 ff of gate
+xccn inn gn cap_cmim w=12u l=12u               ; 216 ff against about 60 ff of gate
+xrgp vgb gp gnd rppd w=0.5u l=10u              ; about 5 kohm, negligible load at 77 ghz
+xrgn vgb gn gnd rppd w=0.5u l=10u              ; about 5 kohm, negligible load at 77 ghz
 
-* common-source stage
-xm1p dp gp sourcep gnd sg13_lv_nmos w=40u l=0.13u ng=20
-xm1n dn gn sourcen gnd sg13_lv_nmos w=40u l=0.13u ng=20
+* common source
+xm1p dp gp sourcep gnd sg13_lv_nmos w=40u l=0.13u ng=20   ; 8 ma at 0.2 ma/um, 2 um fingers
+xm1n dn gn sourcen gnd sg13_lv_nmos w=40u l=0.13u ng=20   ; 8 ma at 0.2 ma/um, 2 um fingers
 
-* cascode
-xq2p outp vcas dp gnd npn13G2 Nx=4
-xq2n outn vcas dn gnd npn13G2 Nx=4
-xcb vcas gnd cap_cmim w=20u l=20u
+* common base
+xq2p outp vcas dp gnd npn13G2 Nx=4             ; 2 ma per nx, 98% of peak ft with room for signal peaks
+xq2n outn vcas dn gnd npn13G2 Nx=4             ; 2 ma per nx, 98% of peak ft with room for signal peaks
+xcb vcas gnd cap_cmim w=20u l=20u              ; 600 ff, 3.4 ohm at 77 ghz on the shared base
 
 * wiring
 xwgp gp gnd cparasitic c=2f

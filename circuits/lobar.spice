@@ -1,0 +1,66 @@
+.subckt lobar vcc gnd iref en band2 band1 band0 vtunep vtunen outp outn
+
+* bias
+xbias iref en vbb vgb vcas vcc gnd lobar_bias
+xdvbb vbb gnd cap_cmim w=30u l=30u
+* the joined base-inductor ends reach vbb through rdamp, which carries no
+* differential current but spoils the in-phase mode of the two halves
+xrdamp vbb vbbt gnd rsil w=4u l=10u
+xdvcas vcas gnd cap_cmim w=20u l=20u
+
+* tank
+xlbp vbbt basep inductor l=22p
+xlbn vbbt basen inductor l=22p
+xcore basep basen colp coln emitp emitn rep ren gnd lobar_core
+xtune basep basen vtunep vtunen band0 band1 band2 gnd lobar_tune
+xdvtp vtunep gnd cap_cmim w=20u l=20u
+xdvtn vtunen gnd cap_cmim w=20u l=20u
+
+* emitter chokes
+xleep emitp rep inductor l=300p
+xleen emitn ren inductor l=300p
+
+* collector loads
+xlcp vcc colp inductor l=55p
+xlcn vcc coln inductor l=55p
+
+* output buffer
+xlgp colp bufinp inductor l=50p
+xlgn coln bufinn inductor l=50p
+xbuffer bufinp bufinn srcp srcn outp outn vgb vcas gnd lobar_buffer
+xlsp srcp gnd inductor l=20p
+xlsn srcn gnd inductor l=20p
+xldp vcc outp inductor l=250p
+xldn vcc outn inductor l=250p
+
+* supply decoupling
+xdvcc1 vcc gnd cap_cmim w=40u l=40u
+xdvcc2 vcc gnd cap_cmim w=40u l=40u
+
+* wire loads
+xwbp basep gnd cparasitic c=8f
+xwbn basen gnd cparasitic c=8f
+xwep emitp gnd cparasitic c=4f
+xwen emitn gnd cparasitic c=4f
+xwrp rep gnd cparasitic c=3f
+xwrn ren gnd cparasitic c=3f
+xwcp colp gnd cparasitic c=5f
+xwcn coln gnd cparasitic c=5f
+xwip bufinp gnd cparasitic c=4f
+xwin bufinn gnd cparasitic c=4f
+xwsp srcp gnd cparasitic c=3f
+xwsn srcn gnd cparasitic c=3f
+xwop outp gnd cparasitic c=8f
+xwon outn gnd cparasitic c=8f
+xwbb vbbt gnd cparasitic c=5f
+xwvbb vbb gnd cparasitic c=10f
+xwvgb vgb gnd cparasitic c=10f
+xwvcas vcas gnd cparasitic c=10f
+xwvtp vtunep gnd cparasitic c=10f
+xwvtn vtunen gnd cparasitic c=10f
+xwenable en gnd cparasitic c=10f
+xwiref iref gnd cparasitic c=10f
+xwb0 band0 gnd cparasitic c=10f
+xwb1 band1 gnd cparasitic c=10f
+xwb2 band2 gnd cparasitic c=10f
+.ends lobar

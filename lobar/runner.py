@@ -1,0 +1,142 @@
+"""One transient of the whole LOBAR circuit from its EN-high operating point."""
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError, cycle_amplitudes, frequency, fundamental, power_dbm, read_waves
+
+ROOT = Path(__file__).resolve().parent.parent
+LOAD_OHM = 100.0
+STOP_S = 1.5e-9
+MEASURE_S = 0.3e-9
+NGSPICE_TIMEOUT_S = 900
+
+# rms of the 1 ps tank noise samples, from the tank's .noise density (see the tank bench)
+KICK_RMS_A = 13e-6
+
+DECK = """LOBAR operating point {name}
+.include {header}
+.include {netlist}
+.include {root}/circuits/lobar.spice
+
+vvcc vccs 0 {vcc}
+rvcc vccs vcc 0.1
+iiref 0 iref 0.5m
+rirefpar iref 0 200k
+ven enx 0 {vdig}
+ren enx en 1k
+vband2 band2x 0 {band2}
+rband2 band2x band2 1k
+vband1 band1x 0 {band1}
+rband1 band1x band1 1k
+vband0 band0x 0 {band0}
+rband0 band0x band0 1k
+vtunep vtunepx 0 {vtunep}
+rtunep vtunepx vtunep 100
+vtunen vtunenx 0 {vtunen}
+rtunen vtunenx vtunen 100
+rload outp outn 100
+
+xdut vcc 0 iref en band2 band1 band0 vtunep vtunen outp outn lobar
+
+itank 0 xdut.basep dc 0 trrandom(2 1p 0 {kick} 0)
+
+.option method=gear reltol=1e-4
+.save {saved}
+
+.control
+tran 0.5p {stop} 0 0.5p
+set wr_singlescale
+set wr_vecnames
+wrdata {waves} {saved}
+.endc
+.end
+"""
+
+NODES = ["v(outp)", "v(outn)", "v(xdut.colp)", "v(xdut.coln)", "v(xdut.emitp)", "v(xdut.emitn)",
+         "v(xdut.xbuffer.dp)", "v(xdut.xbuffer.dn)"]
+
+
+@dataclass
+class Point:
+    band: int
+    vtunep: float
+    vtunen: float
+    vcc: float
+
+
+@dataclass
+class Result:
+    freq_ghz: float
+    amplitude_v: float
+    growth_pct: float
+    pout_dbm: float
+    vce_peak_v: float
+    oscillating: bool
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDIG"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"missing environment: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def bits(band):
+    if not 0 <= band <= 7:
+        raise MeasureError(f"band code {band} out of range")
+    return [(band >> bit) & 1 for bit in range(3)]
+
+
+def simulate(point, name, env, stop=STOP_S):
+    """Run one point in its own folder and return its waveform table."""
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    vdig = float(env["SIGNOFF_VDIG"])
+    band0, band1, band2 = (vdig * bit for bit in bits(point.band))
+    waves = folder / "waves.txt"
+    if waves.exists():
+        waves.unlink()
+    deck = DECK.format(name=name, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
+                       vcc=point.vcc, vdig=vdig, band0=band0, band1=band1, band2=band2,
+                       vtunep=point.vtunep, vtunen=point.vtunen, kick=KICK_RMS_A, stop=stop,
+                       saved=" ".join(NODES), waves=waves.name)
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        try:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    timeout=NGSPICE_TIMEOUT_S).returncode
+        except subprocess.TimeoutExpired as error:
+            raise MeasureError(f"{name}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from error
+    if status != 0:
+        raise MeasureError(f"{name}: ngspice exit status {status}, see {folder / 'run.log'}")
+    table = read_waves(waves, NODES)
+    if table["time"][-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{name}: transient stopped at {table['time'][-1]:g} s")
+    return table
+
+
+def evaluate(table, stop=STOP_S, window=MEASURE_S, min_amplitude=0.1):
+    """Frequency, amplitude and peak VCE of the last window of a run."""
+    time = table["time"]
+    output = table["v(outp)"] - table["v(outn)"]
+    vce = np.max([table["v(xdut.colp)"] - table["v(xdut.emitp)"],
+                  table["v(xdut.coln)"] - table["v(xdut.emitn)"],
+                  table["v(outp)"] - table["v(xdut.xbuffer.dp)"],
+                  table["v(outn)"] - table["v(xdut.xbuffer.dn)"]])
+    ends, amplitudes = cycle_amplitudes(time, output)
+    late = ends >= stop - window
+    earlier = (ends >= stop - 2 * window) & (ends < stop - window)
+    if np.count_nonzero(late) < 5 or np.count_nonzero(earlier) < 5:
+        return Result(float("nan"), float(amplitudes[late].mean()) if np.any(late) else 0.0,
+                      float("nan"), float("nan"), float(vce), False)
+    freq = frequency(time, output, stop - window, stop)
+    amplitude = fundamental(time, output, freq, stop, int(window * freq))
+    growth = 100.0 * (amplitudes[late].mean() / amplitudes[earlier].mean() - 1.0)
+    oscillating = amplitude >= min_amplitude and abs(growth) < 5.0
+    return Result(freq / 1e9, amplitude, growth, power_dbm(amplitude, LOAD_OHM), float(vce), oscillating)

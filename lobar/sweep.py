@@ -1,0 +1,71 @@
+"""Every band at every tuning point, each from its own EN-high operating point."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from .measure import MeasureError
+from .runner import Point, environment, evaluate, simulate
+from .tuning import band_range, coverage_margin, least_overlap
+
+BANDS = range(8)
+STEPS = 8
+WORKERS = 2
+WINDOW_GHZ = (76.0, 77.0)
+WIDE_GHZ = (76.0, 81.0)
+
+
+def tuning_points(vcc):
+    common = vcc / 2
+    return [(step * vcc / (STEPS - 1), common) for step in range(STEPS)]
+
+
+def run_point(job):
+    band, index, vtune, common, env = job
+    point = Point(band, common + vtune / 2, common - vtune / 2, float(env["SIGNOFF_VDD"]))
+    return band, vtune, evaluate(simulate(point, f"band{band}_step{index}", env))
+
+
+def main():
+    try:
+        env = environment()
+        vcc = float(env["SIGNOFF_VDD"])
+        jobs = [(band, index, vtune, common, env)
+                for band in BANDS for index, (vtune, common) in enumerate(tuning_points(vcc))]
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            results = list(pool.map(run_point, jobs))
+    except MeasureError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+
+    bands, complete, vce_peak = {}, [], 0.0
+    for band, vtune, result in results:
+        vce_peak = max(vce_peak, result.vce_peak_v)
+        print(f"band {band} vtune {vtune:.3f} V: {result.freq_ghz:.3f} GHz, {result.amplitude_v:.3f} V peak, "
+              f"growth {result.growth_pct:.1f} %, peak VCE {result.vce_peak_v:.3f} V"
+              + ("" if result.oscillating else ", not oscillating"))
+        bands.setdefault(band, []).append((vtune, result.freq_ghz, result.oscillating))
+    for band in BANDS:
+        if all(oscillating for _, _, oscillating in bands[band]):
+            complete.append(band)
+    oscillating = {band: [(vtune, freq) for vtune, freq, _ in bands[band]] for band in complete}
+    for band in complete:
+        low, high = band_range(oscillating[band])
+        print(f"band {band}: {low:.3f} to {high:.3f} GHz")
+
+    print(f"bands_oscillating = {len(complete)}")
+    print(f"vce_peak_v = {vce_peak:.4f}")
+    if complete:
+        margin, best = coverage_margin(oscillating, *WINDOW_GHZ)
+        print(f"best band for 76 to 77 GHz: {best}")
+        print(f"coverage_margin_ghz = {margin:.4f}")
+        wide, _ = coverage_margin(oscillating, *WIDE_GHZ)
+        print(f"wide_margin_ghz = {wide:.4f}")
+    if len(complete) == len(BANDS):
+        print(f"overlap_ghz = {least_overlap(oscillating):.4f}")
+    else:
+        print("overlap not measured: some bands do not oscillate at every tuning point")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
