@@ -11,23 +11,25 @@ x1 iref en vbb vgb vcas vcc_b 0 lobar_bias
 vc1 vcc c1 0
 rb1 vbb b1 20
 xq1 c1 b1 e1 0 npn13G2 Nx=8
-xre1 e1 0 0 rsil w=4u l=25u
+xle1 e1 r1 inductor l=300p
+xre1 r1 0 0 rsil w=4u l=14.7u
 rb2 vbb b2 20
 xq2 vcc b2 e2 0 npn13G2 Nx=8
-xre2 e2 0 0 rsil w=4u l=25u
+xle2 e2 r2 inductor l=300p
+xre2 r2 0 0 rsil w=4u l=14.7u
 
 * buffer stand-in
-vd1 vd1 0 0.5
+vd1 vd1 0 0.6
 xrg1 vgb g1 0 rppd w=0.5u l=20u
 xm1 vd1 g1 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
-vd2 vd2 0 0.5
+vd2 vd2 0 0.6
 xrg2 vgb g2 0 rppd w=0.5u l=20u
 xm2 vd2 g2 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
 
 * cascode stand-in
-xq3 vcc vcas e3 0 npn13G2 Nx=6
+xq3 vcc vcas e3 0 npn13G2 Nx=4
 i3 e3 0 8m
-xq4 vcc vcas e4 0 npn13G2 Nx=6
+xq4 vcc vcas e4 0 npn13G2 Nx=4
 i4 e4 0 8m
 
 .option method=gear reltol=1e-4

@@ -23,40 +23,14 @@ rload outp outn 100
 
 xdut vcc 0 iref en band2 band1 band0 vtunep vtunen outp outn lobar
 
-* tank noise stand-in, 1 ps samples of the tank's thermal current density
-itank 0 xdut.basep dc 0 trrandom(2 1p 0 13u 0)
-
-.option method=gear reltol=1e-4
-.save v(outp) v(outn) i(vvcc) v(xdut.colp) v(xdut.coln) v(xdut.emitp) v(xdut.emitn) v(xdut.rep) v(xdut.xbuffer.dp) v(xdut.xbuffer.dn)
+* tank noise held for 5 ps: 28.9 pA/rtHz at 77 GHz from the tank bench's .noise at tt
+itank 0 xdut.basep dc 0 trrandom(2 5p 0 12u 0)
+.save v(outp) v(outn) v(vccs) i(vvcc) v(xdut.colp) v(xdut.coln) v(xdut.emitp) v(xdut.emitn) v(xdut.xbuffer.dp) v(xdut.xbuffer.dn) v(xdut.basep) v(xdut.basen) v(xdut.rep)
 
 .control
 tran 0.5p 12n 0 0.5p
-if $status <> 0
-  quit 1
-end
-meas tran isupply avg i(vvcc) from=10n to=12n
-meas tran ve avg v(xdut.rep) from=10n to=12n
-meas tran vcmax max v(xdut.colp) from=10n to=12n
-meas tran vcmin min v(xdut.colp) from=10n to=12n
-let vce_core_p = v(xdut.colp) - v(xdut.emitp)
-let vce_core_n = v(xdut.coln) - v(xdut.emitn)
-let vce_buf_p = v(outp) - v(xdut.xbuffer.dp)
-let vce_buf_n = v(outn) - v(xdut.xbuffer.dn)
-meas tran vce1 max vce_core_p from=2n to=12n
-meas tran vce2 max vce_core_n from=2n to=12n
-meas tran vce3 max vce_buf_p from=2n to=12n
-meas tran vce4 max vce_buf_n from=2n to=12n
-let power_mw = -1000 * isupply * {vdd}
-let ve_v = ve
-let vc_swing_v = 0.5 * (vcmax - vcmin)
-let vce_peak_v = max(max(vce1, vce2), max(vce3, vce4))
-echo "power_mw = $&power_mw"
-echo "ve_v = $&ve_v"
-echo "vc_swing_v = $&vc_swing_v"
-echo "vce_peak_v = $&vce_peak_v"
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(outp) v(outn)
-rusage time
+wrdata startup.txt v(outp) v(outn) v(vccs) i(vvcc) v(xdut.colp) v(xdut.coln) v(xdut.emitp) v(xdut.emitn) v(xdut.xbuffer.dp) v(xdut.xbuffer.dn) v(xdut.basep) v(xdut.basen) v(xdut.rep)
 .endc
 .end

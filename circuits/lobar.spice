@@ -2,15 +2,15 @@
 
 * bias
 xbias iref en vbb vgb vcas vcc gnd lobar_bias
-xdvbb vbb gnd cap_cmim w=30u l=30u
+xdvbb vbb gnd cap_cmim w=13u l=13u
 * the joined base-inductor ends reach vbb through rdamp, which carries no
 * differential current but spoils the in-phase mode of the two halves
 xrdamp vbb vbbt gnd rsil w=4u l=10u
-xdvcas vcas gnd cap_cmim w=20u l=20u
+* vcas decoupled in the buffer
 
 * tank
-xlbp vbbt basep inductor l=22p
-xlbn vbbt basen inductor l=22p
+xlbp vbbt basep inductor l=15.5p
+xlbn vbbt basen inductor l=15.5p
 xcore basep basen colp coln emitp emitn rep ren gnd lobar_core
 xtune basep basen vtunep vtunen band0 band1 band2 gnd lobar_tune
 xdvtp vtunep gnd cap_cmim w=20u l=20u
@@ -21,12 +21,12 @@ xleep emitp rep inductor l=300p
 xleen emitn ren inductor l=300p
 
 * collector loads
-xlcp vcc colp inductor l=55p
-xlcn vcc coln inductor l=55p
+xlcp vcc colp inductor l=18p
+xlcn vcc coln inductor l=18p
 
 * output buffer
-xlgp colp bufinp inductor l=50p
-xlgn coln bufinn inductor l=50p
+xlgp colp bufinp inductor l=35p
+xlgn coln bufinn inductor l=35p
 xbuffer bufinp bufinn srcp srcn outp outn vgb vcas gnd lobar_buffer
 xlsp srcp gnd inductor l=20p
 xlsn srcn gnd inductor l=20p

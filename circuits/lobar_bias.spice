@@ -14,27 +14,29 @@ xqref iref vbb eref gnd npn13G2 Nx=1 ; 0.5 ma from iref, about 85 mv below the c
 xrref eref gnd gnd rsil w=0.5u l=88.3u ; 27.4 r_e, ratio 24 plus the vbe offset, 12.0 ma core current at tt
 xmfb sinkb iref vbb vbb sg13_lv_pmos w=40u l=0.13u ng=8 ; low vgs keeps qref vce above 0.32 v
 xqsb sinkb sinkb gnd gnd npn13G2 Nx=1 ; lifts the drain so the 2.2 v startup peak on iref stays under the lv gate rating
-xmup vbb pg vccsw vccsw sg13_lv_pmos w=80u l=0.5u ng=16 ; 380 ua, about three times the two core base currents at 20 ma
-* the diode feeds iref into vbb until qref takes the current over, then sits
-* reverse biased by about 0.45 v.
-xqkick iref iref vbb gnd npn13G2 Nx=1 ; startup
+xmup vbb pg vccsw vccsw sg13_lv_pmos w=100u l=0.5u ng=20 ; 0.95 ma, covers the two core base currents while they oscillate
+* while vbb is low the iref pin rises and this follower charges the tank's
+* base nodes with beta times iref. once qref takes the current the pin falls
+* and the follower sits reverse biased by about 0.5 v.
+xqkick vccsw iref vbb gnd npn13G2 Nx=1 ; startup
 
 * derived current
-xqx pg vbb ex gnd npn13G2 Nx=1 ; 0.2 ma copy of iref
-xrx ex gnd gnd rsil w=0.5u l=228.8u ; 2.6 rref, same rsil family as rref
+xqx pg vbb ex gnd npn13G2 Nx=1 ; 0.4 ma copy of iref, charges the mirror gates in about 1.5 ns
+xrx ex gnd gnd rsil w=0.5u l=114.4u ; 1.3 rref, same rsil family as rref
 xmpg pg pg vccsw vccsw sg13_lv_pmos w=40u l=0.5u ng=8 ; pg stays near 1 v at slow_cold, so qx keeps out of saturation
 
 * buffer gate bias
-xmgo vgb pg vccsw vccsw sg13_lv_pmos w=40.8u l=0.5u ng=8 ; 2 percent over the master trims ibuf to 8.0 ma
-xmgd vgb vgb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ; 1/40 of the 40 um buffer device at 0.2 ma
+xmgo vgb pg vccsw vccsw sg13_lv_pmos w=42.8u l=0.5u ng=8 ; 0.4 ma, charges the buffer gate network in about 1.5 ns
+xmgd vgb vgb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ; 1/20 of the 40 um buffer device at 0.4 ma
 
 * cascode base reference
-xmco ycas pg vccsw vccsw sg13_lv_pmos w=40u l=0.5u ng=8 ; 0.2 ma into qc
+xmco ycas pg vccsw vccsw sg13_lv_pmos w=20u l=0.5u ng=4 ; 0.2 ma into qc
 xqc ycas vcas ec gnd npn13G2 Nx=1 ; vbe reference for the cascode
 xrc ec gnd gnd rppd w=1u l=13u ; rppd for its low tempco, buffer drain at 0.50 v at tt
 xmfc sinkc ycas vcas vcas sg13_lv_pmos w=40u l=0.13u ng=8 ; same follower as on vbb
 xqsc sinkc sinkc gnd gnd npn13G2 Nx=1 ; lifts the follower drain
-xmcup vcas pg vccsw vccsw sg13_lv_pmos w=40u l=0.5u ng=8 ; 190 ua, room for 2 x 40 ua of cascode base current
+xmcup vcas pg vccsw vccsw sg13_lv_pmos w=20u l=0.5u ng=4 ; 190 ua, room for 2 x 40 ua of cascode base current
+xqcas vccsw ycas vcas gnd npn13G2 Nx=1 ; startup follower for the cascode decoupling, off once qc conducts
 
 * disable pull-downs
 xmsi iref enb gnd gnd sg13_hv_nmos w=4u l=0.45u ; takes the 0.5 ma reference at 0.42 v

@@ -3,8 +3,8 @@
 * input coupling
 xccp inp gp cap_cmim w=12u l=12u               ; 216 ff against about 60 ff of gate
 xccn inn gn cap_cmim w=12u l=12u               ; 216 ff against about 60 ff of gate
-xrgp vgb gp gnd rppd w=0.5u l=10u              ; about 5 kohm, negligible load at 77 ghz
-xrgn vgb gn gnd rppd w=0.5u l=10u              ; about 5 kohm, negligible load at 77 ghz
+xrgp vgb gp gnd rppd w=0.5u l=3.6u              ; about 2 kohm, 0.5 ns gate bias settling, still light at 77 ghz
+xrgn vgb gn gnd rppd w=0.5u l=3.6u              ; about 2 kohm, 0.5 ns gate bias settling, still light at 77 ghz
 
 * common source
 xm1p dp gp sourcep gnd sg13_lv_nmos w=40u l=0.13u ng=20   ; 8 ma at 0.2 ma/um, 2 um fingers

@@ -13,6 +13,6 @@ xcep emitp gnd cap_cmim w=13u l=13u
 xcen emitn gnd cap_cmim w=13u l=13u
 
 * emitter resistors
-xrep rep gnd gnd rsil w=8u l=12u
-xren ren gnd gnd rsil w=8u l=12u
+xrep rep gnd gnd rsil w=4u l=14.7u
+xren ren gnd gnd rsil w=4u l=14.7u
 .ends lobar_core

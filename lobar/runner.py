@@ -11,12 +11,14 @@ from .measure import MeasureError, cycle_amplitudes, frequency, fundamental, pow
 
 ROOT = Path(__file__).resolve().parent.parent
 LOAD_OHM = 100.0
-STOP_S = 1.5e-9
+STOP_S = 2.0e-9
 MEASURE_S = 0.3e-9
 NGSPICE_TIMEOUT_S = 900
 
-# rms of the 1 ps tank noise samples, from the tank's .noise density (see the tank bench)
-KICK_RMS_A = 13e-6
+# tank noise held for 5 ps: 28.9 pA/rtHz at 77 GHz from the tank bench's .noise at tt,
+# scaled by the sample-and-hold response at 77 GHz
+KICK_RMS_A = 12e-6
+KICK_STEP_S = 5e-12
 
 DECK = """LOBAR operating point {name}
 .include {header}
@@ -43,9 +45,8 @@ rload outp outn 100
 
 xdut vcc 0 iref en band2 band1 band0 vtunep vtunen outp outn lobar
 
-itank 0 xdut.basep dc 0 trrandom(2 1p 0 {kick} 0)
+itank 0 xdut.basep dc 0 trrandom(2 {kick_step} 0 {kick} 0)
 
-.option method=gear reltol=1e-4
 .save {saved}
 
 .control
@@ -58,7 +59,7 @@ wrdata {waves} {saved}
 """
 
 NODES = ["v(outp)", "v(outn)", "v(xdut.colp)", "v(xdut.coln)", "v(xdut.emitp)", "v(xdut.emitn)",
-         "v(xdut.xbuffer.dp)", "v(xdut.xbuffer.dn)"]
+         "v(xdut.xbuffer.dp)", "v(xdut.xbuffer.dn)", "v(xdut.basep)", "v(xdut.basen)", "v(xdut.rep)"]
 
 
 @dataclass
@@ -76,6 +77,9 @@ class Result:
     growth_pct: float
     pout_dbm: float
     vce_peak_v: float
+    base_swing_v: float
+    collector_swing_v: float
+    ve_v: float
     oscillating: bool
 
 
@@ -104,7 +108,7 @@ def simulate(point, name, env, stop=STOP_S):
         waves.unlink()
     deck = DECK.format(name=name, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
                        vcc=point.vcc, vdig=vdig, band0=band0, band1=band1, band2=band2,
-                       vtunep=point.vtunep, vtunen=point.vtunen, kick=KICK_RMS_A, stop=stop,
+                       vtunep=point.vtunep, vtunen=point.vtunen, kick=KICK_RMS_A, kick_step=KICK_STEP_S, stop=stop,
                        saved=" ".join(NODES), waves=waves.name)
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
@@ -121,22 +125,42 @@ def simulate(point, name, env, stop=STOP_S):
     return table
 
 
+def swings(table, start, stop):
+    """Peak VCE of the active HBTs, base and collector swings and V_E over a window."""
+    time = table["time"]
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 16:
+        raise MeasureError("too few points in the window")
+
+    def peak(name):
+        return 0.5 * (table[name][keep].max() - table[name][keep].min())
+
+    vce = max(np.max(table[collector][keep] - table[emitter][keep]) for collector, emitter in (
+        ("v(xdut.colp)", "v(xdut.emitp)"), ("v(xdut.coln)", "v(xdut.emitn)"),
+        ("v(outp)", "v(xdut.xbuffer.dp)"), ("v(outn)", "v(xdut.xbuffer.dn)")))
+    return {
+        "vce_peak_v": float(vce),
+        "base_swing_v": peak("v(xdut.basep)"),
+        "collector_swing_v": peak("v(xdut.colp)"),
+        "ve_v": float(table["v(xdut.rep)"][keep].mean()),
+    }
+
+
 def evaluate(table, stop=STOP_S, window=MEASURE_S, min_amplitude=0.1):
     """Frequency, amplitude and peak VCE of the last window of a run."""
     time = table["time"]
     output = table["v(outp)"] - table["v(outn)"]
-    vce = np.max([table["v(xdut.colp)"] - table["v(xdut.emitp)"],
-                  table["v(xdut.coln)"] - table["v(xdut.emitn)"],
-                  table["v(outp)"] - table["v(xdut.xbuffer.dp)"],
-                  table["v(outn)"] - table["v(xdut.xbuffer.dn)"]])
+    levels = swings(table, 0.0, stop)
+    vce = levels["vce_peak_v"]
+    levels = swings(table, stop - window, stop) | {"vce_peak_v": vce}
     ends, amplitudes = cycle_amplitudes(time, output)
     late = ends >= stop - window
     earlier = (ends >= stop - 2 * window) & (ends < stop - window)
     if np.count_nonzero(late) < 5 or np.count_nonzero(earlier) < 5:
         return Result(float("nan"), float(amplitudes[late].mean()) if np.any(late) else 0.0,
-                      float("nan"), float("nan"), float(vce), False)
+                      float("nan"), float("nan"), oscillating=False, **levels)
     freq = frequency(time, output, stop - window, stop)
     amplitude = fundamental(time, output, freq, stop, int(window * freq))
     growth = 100.0 * (amplitudes[late].mean() / amplitudes[earlier].mean() - 1.0)
     oscillating = amplitude >= min_amplitude and abs(growth) < 5.0
-    return Result(freq / 1e9, amplitude, growth, power_dbm(amplitude, LOAD_OHM), float(vce), oscillating)
+    return Result(freq / 1e9, amplitude, growth, power_dbm(amplitude, LOAD_OHM), oscillating=oscillating, **levels)

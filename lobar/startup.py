@@ -3,16 +3,31 @@
 import os
 import sys
 
+import numpy as np
+
 from .measure import MeasureError, frequency, fundamental, period_spread_pct, power_dbm, read_waves, settle_time
+from .runner import NODES, swings
 
 ENABLE_S = 0.2e-9
 FINAL_START_S = 10e-9
 FINAL_STOP_S = 12e-9
 LOAD_OHM = 100.0
+FIGURES = ["t90_ns", "period_spread_pct", "pout_dbm", "power_mw", "inphase_db"]
+
+
+def inphase_db(time, output, common, start, stop):
+    """In-phase swing of the two outputs against their differential swing, ac rms in dB."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 16:
+        raise MeasureError("too few points for the in-phase ratio")
+    differential = np.std(output[keep])
+    if differential <= 0:
+        raise MeasureError("no differential swing")
+    return 20.0 * np.log10(max(np.std(common[keep]), 1e-12) / differential)
 
 
 def figures(path):
-    waves = read_waves(path, ["v(outp)", "v(outn)"])
+    waves = read_waves(path, NODES + ["v(vccs)", "i(vvcc)"])
     time = waves["time"]
     output = waves["v(outp)"] - waves["v(outn)"]
 
@@ -21,11 +36,17 @@ def figures(path):
     cycles = int((FINAL_STOP_S - FINAL_START_S) * freq)
     amplitude = fundamental(time, output, freq, FINAL_STOP_S, cycles)
     t90, _ = settle_time(time, output, ENABLE_S, FINAL_START_S, FINAL_STOP_S)
-    return {
+    common = 0.5 * (waves["v(outp)"] + waves["v(outn)"])
+    keep = (time >= FINAL_START_S) & (time <= FINAL_STOP_S)
+    power = -1000.0 * np.trapezoid(waves["v(vccs)"][keep] * waves["i(vvcc)"][keep], time[keep]) / (
+        time[keep][-1] - time[keep][0])
+    return swings(waves, FINAL_START_S, FINAL_STOP_S) | {
         "freq_ghz": freq / 1e9,
         "t90_ns": t90 * 1e9,
         "period_spread_pct": spread,
         "pout_dbm": power_dbm(amplitude, LOAD_OHM),
+        "inphase_db": inphase_db(time, output, common, FINAL_START_S, FINAL_STOP_S),
+        "power_mw": power,
     }
 
 
@@ -36,8 +57,10 @@ def main():
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print(f"{values['freq_ghz']:.4f} GHz, core V_E {values['ve_v']:.3f} V, base swing {values['base_swing_v']:.3f} V, "
+          f"collector swing {values['collector_swing_v']:.3f} V, peak VCE {values['vce_peak_v']:.3f} V")
+    for name in FIGURES:
+        print(f"{name} = {values[name]:.6g}")
     return 0
 
 

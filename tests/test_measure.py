@@ -96,9 +96,15 @@ def test_bad_tables_fail(name):
 
 
 def write_table(path, time, outp, outn):
+    flat = np.full_like(time, 0.4)
+    columns = {"v(outp)": outp, "v(outn)": outn, "v(vccs)": np.full_like(time, 1.8), "i(vvcc)": np.full_like(time, -0.05),
+               "v(xdut.colp)": np.full_like(time, 1.75), "v(xdut.coln)": np.full_like(time, 1.75),
+               "v(xdut.emitp)": flat, "v(xdut.emitn)": flat, "v(xdut.xbuffer.dp)": flat + 0.2,
+               "v(xdut.xbuffer.dn)": flat + 0.2, "v(xdut.basep)": flat + 1.0, "v(xdut.basen)": flat + 1.0,
+               "v(xdut.rep)": flat - 0.1}
     with open(path, "w") as handle:
-        handle.write(" time v(outp) v(outn)\n")
-        for row in zip(time, outp, outn):
+        handle.write(" time " + " ".join(columns) + "\n")
+        for row in zip(time, *columns.values()):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
@@ -113,6 +119,18 @@ def test_startup_figures_of_synthetic_output(tmp_path):
     assert values["pout_dbm"] == pytest.approx(10 * math.log10(0.04 / 200 / 1e-3), abs=0.1)
     assert values["t90_ns"] == pytest.approx(1e9 * tau * math.log(10), abs=1e9 * 3 / FREQ)
     assert values["period_spread_pct"] < 0.1
+    assert values["power_mw"] == pytest.approx(90.0, rel=1e-6)
+    assert values["vce_peak_v"] == pytest.approx(1.35, abs=1e-6)
+    assert values["inphase_db"] < -100
+
+
+def test_inphase_ratio_in_both_orders():
+    time = uneven_grid(2e-9)
+    wave = np.sin(2 * np.pi * FREQ * time)
+    small = startup.inphase_db(time, wave, 0.1 * wave, 0.5e-9, 2e-9)
+    large = startup.inphase_db(time, 0.1 * wave, wave, 0.5e-9, 2e-9)
+    assert small == pytest.approx(-20.0, abs=0.05)
+    assert large == pytest.approx(20.0, abs=0.05)
 
 
 def test_startup_fails_without_waveform(tmp_path):
