@@ -2,6 +2,9 @@ LOBAR start-up from enable
 
 .include circuits/lobar.spice
 
+* band code and tuning voltage
+.param band=4 vtune={vdd/2}
+
 * supply and pins
 vvcc vccs 0 {vdd}
 rvcc vccs vcc 0.1
@@ -9,15 +12,15 @@ iiref 0 iref 0.5m
 rirefpar iref 0 200k
 ven enx 0 pwl(0 0 0.2n 0 0.25n {vdig})
 ren enx en 1k
-vband2 band2x 0 {vdig}
+vband2 band2x 0 {vdig*floor(band/4)}
 rband2 band2x band2 1k
-vband1 band1x 0 0
+vband1 band1x 0 {vdig*(floor(band/2)-2*floor(band/4))}
 rband1 band1x band1 1k
-vband0 band0x 0 0
+vband0 band0x 0 {vdig*(band-2*floor(band/2))}
 rband0 band0x band0 1k
-vtunep vtunepx 0 {0.75*vdd}
+vtunep vtunepx 0 {vdd/2+vtune/2}
 rtunep vtunepx vtunep 100
-vtunen vtunenx 0 {0.25*vdd}
+vtunen vtunenx 0 {vdd/2-vtune/2}
 rtunen vtunenx vtunen 100
 rload outp outn 100
 

@@ -37,10 +37,9 @@ let b = imag(yside)
 meas ac fres when b=0 cross=1
 meas ac gres find g at=fres
 let fres_ghz = real(fres) / 1e9
-let g_net_ms = real(gres) * 1000
-let zres = 1 / real(gres)
+let g_start_ms = -1000 * real(gres)
 echo "fres_ghz = $&fres_ghz"
-echo "g_net_ms = $&g_net_ms"
+echo "g_start_ms = $&g_start_ms"
 
 * tank noise current, the density that the transient benches inject
 noise v(xdut.basep, xdut.basen) iacp lin 1 77g 77g

@@ -2,7 +2,7 @@
 
 * enable inverter
 xrinv vcc enb gnd rhigh w=0.5u l=30u ; about 80k, 22 ua while enabled
-xminv enb en gnd gnd sg13_hv_nmos w=4u l=0.45u ; enb under 40 mv at en = 1.08 v, pulls the header gate down in about 1 ns
+xminv enb en gnd gnd sg13_hv_nmos w=20u l=0.45u ; pulls the 0.5 pf header gate down in about 0.2 ns
 
 * switched supply
 * every mirror pmos sits on vccsw, which is grounded while disabled. an off lv pmos
@@ -14,7 +14,7 @@ xqref iref vbb eref gnd npn13G2 Nx=1 ; 0.5 ma from iref, about 85 mv below the c
 xrref eref gnd gnd rsil w=0.5u l=88.3u ; 27.4 r_e, ratio 24 plus the vbe offset, 12.0 ma core current at tt
 xmfb sinkb iref vbb vbb sg13_lv_pmos w=40u l=0.13u ng=8 ; low vgs keeps qref vce above 0.32 v
 xqsb sinkb sinkb gnd gnd npn13G2 Nx=1 ; lifts the drain so the 2.2 v startup peak on iref stays under the lv gate rating
-xmup vbb pg vccsw vccsw sg13_lv_pmos w=100u l=0.5u ng=20 ; 0.95 ma, covers the two core base currents while they oscillate
+xmup vbb pg vccsw vccsw sg13_lv_pmos w=70u l=0.5u ng=14 ; 0.66 ma, covers the two core base currents while they oscillate
 * while vbb is low the iref pin rises and this follower charges the tank's
 * base nodes with beta times iref. once qref takes the current the pin falls
 * and the follower sits reverse biased by about 0.5 v.

@@ -12,10 +12,13 @@ SEARCH_STEPS = 6
 SUPPLIES = [1.71, 1.755, 1.80, 1.845, 1.89]
 
 
-def measure(point, name, env):
+def measure(point, name, env, required=True):
     result = evaluate(simulate(point, name, env))
     if not result.oscillating:
-        raise MeasureError(f"{name}: not oscillating ({result.amplitude_v:.3f} V peak)")
+        if required:
+            raise MeasureError(f"{name}: not oscillating ({result.amplitude_v:.3f} V peak)")
+        print(f"{name}: band {point.band} does not settle ({result.amplitude_v:.3f} V peak), left out of the search")
+        return None
     print(f"{name}: band {point.band}, vtunep {point.vtunep:.4f} V, vtunen {point.vtunen:.4f} V, "
           f"vcc {point.vcc:.3f} V: {result.freq_ghz:.4f} GHz, {result.pout_dbm:.2f} dBm, "
           f"peak VCE {result.vce_peak_v:.3f} V")
@@ -28,7 +31,11 @@ def tuned(band, vtune, vcc):
 
 def search(env):
     vcc = float(env["SIGNOFF_VDD"])
-    centres = {band: measure(tuned(band, vcc / 2, vcc), f"centre{band}", env).freq_ghz for band in range(8)}
+    centres = {}
+    for band in range(8):
+        result = measure(tuned(band, vcc / 2, vcc), f"centre{band}", env, required=False)
+        if result is not None:
+            centres[band] = result.freq_ghz
     band = nearest_band(centres, TARGET_GHZ)
 
     # frequency falls with band code and rises with vtune

@@ -11,7 +11,7 @@ from .measure import MeasureError, cycle_amplitudes, frequency, fundamental, pow
 
 ROOT = Path(__file__).resolve().parent.parent
 LOAD_OHM = 100.0
-STOP_S = 2.0e-9
+STOP_S = 2.5e-9
 MEASURE_S = 0.3e-9
 NGSPICE_TIMEOUT_S = 900
 
@@ -48,6 +48,7 @@ xdut vcc 0 iref en band2 band1 band0 vtunep vtunen outp outn lobar
 itank 0 xdut.basep dc 0 trrandom(2 {kick_step} 0 {kick} 0)
 
 .save {saved}
+{options}
 
 .control
 tran 0.5p {stop} 0 0.5p
@@ -104,25 +105,28 @@ def simulate(point, name, env, stop=STOP_S):
     vdig = float(env["SIGNOFF_VDIG"])
     band0, band1, band2 = (vdig * bit for bit in bits(point.band))
     waves = folder / "waves.txt"
-    if waves.exists():
-        waves.unlink()
     deck = DECK.format(name=name, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT,
                        vcc=point.vcc, vdig=vdig, band0=band0, band1=band1, band2=band2,
                        vtunep=point.vtunep, vtunen=point.vtunen, kick=KICK_RMS_A, kick_step=KICK_STEP_S, stop=stop,
-                       saved=" ".join(NODES), waves=waves.name)
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        try:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    timeout=NGSPICE_TIMEOUT_S).returncode
-        except subprocess.TimeoutExpired as error:
-            raise MeasureError(f"{name}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from error
-    if status != 0:
-        raise MeasureError(f"{name}: ngspice exit status {status}, see {folder / 'run.log'}")
-    table = read_waves(waves, NODES)
-    if table["time"][-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"{name}: transient stopped at {table['time'][-1]:g} s")
-    return table
+                       saved=" ".join(NODES), waves=waves.name, options="{options}")
+    # the kit's HBTs can stall the trapezoidal step at low current, so a failed
+    # run is repeated once with gear integration and a tighter reltol
+    for attempt, options in enumerate(["", ".option method=gear reltol=1e-4"]):
+        if waves.exists():
+            waves.unlink()
+        (folder / "run.sp").write_text(deck.replace("{options}", options))
+        with open(folder / f"run{attempt}.log", "w") as log:
+            try:
+                status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                        stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT_S).returncode
+            except subprocess.TimeoutExpired as error:
+                raise MeasureError(f"{name}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from error
+        if status == 0 and waves.exists():
+            table = read_waves(waves, NODES)
+            if table["time"][-1] >= stop * (1 - 1e-6):
+                return table
+        print(f"{name}: ngspice run {attempt} failed (status {status}), see {folder / f'run{attempt}.log'}")
+    raise MeasureError(f"{name}: ngspice failed twice, see {folder}")
 
 
 def swings(table, start, stop):

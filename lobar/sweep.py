@@ -8,8 +8,8 @@ from .runner import Point, environment, evaluate, simulate
 from .tuning import band_range, coverage_margin, least_overlap
 
 BANDS = range(8)
-STEPS = 8
-WORKERS = 2
+STEPS = 7
+WORKERS = 4
 WINDOW_GHZ = (76.0, 77.0)
 WIDE_GHZ = (76.0, 81.0)
 

@@ -1,0 +1,66 @@
+Design notes
+============
+
+Each entry is a failure met while building LOBAR, with its cause and the fix. Figures come from the
+runs named in each entry, at tt unless stated otherwise.
+
+Tank does not start with the tuning block and buffer attached
+-------------------------------------------------------------
+
+The first assembly (Nx=6 core near 10 mA, C1 175 fF, C_E 75 fF, L_B 22 pH, L_C 55 pH, gate inductor
+60 pH) showed a positive net conductance of about 7 mS per side at 74 GHz in the ``tank`` bench, so it
+could not oscillate. The tuning block and the buffer input together loaded the base and collector
+nodes far beyond the plan's budget. The buffer alone moved the net conductance by about 9 mS through
+the collector. The emitter capacitor was raised to 254 fF so that the divider gives more negative
+conductance, the gate inductor was detuned to 35 pH, L_C was lowered to 18 pH and L_B to 15.5 pH to
+keep the band plan near 76.5 GHz. The ``tank`` bench now reports the left-over negative conductance as
+``g_start_ms``.
+
+Core at peak-fT density swings too far
+--------------------------------------
+
+With the core at 20 mA (Nx=8, close to the 2.46 mA per Nx of peak fT) the whole circuit oscillated with
+1.3 V peak at the output, 0.9 V of collector swing and a peak VCE of 2.1 to 2.5 V, and the large swing
+flattened the tuning to about 2 GHz in total. The HBT's emitter resistance limits the effective
+transconductance, so the negative conductance grows little with current, while the swing grows in
+proportion. The core runs at 12 mA (1.5 mA per Nx, 96% of peak fT).
+
+Slow VBB after enable
+---------------------
+
+VBB first rose at about 0.2 V/ns. The only current into it was IREF through a diode, and it had to
+charge the 1.35 pF decoupling capacitor and, through each base node, the 868 fF varactor coupling
+capacitors. The diode became an emitter follower from the IREF pin, the VBB decoupling dropped to
+254 fF, and the varactor anode resistors dropped from about 10 kohm to 2.5 kohm so that the anodes
+return to their bias within a few ns.
+
+IREF pin held at 2.3 V while the core starts
+--------------------------------------------
+
+The VBB pull-up of 190 uA could not supply the base current of the oscillating core, so the reference
+loop held the IREF pin above VCC until the core settled near 6 ns. The pull-up now carries 0.95 mA.
+
+Buffer bias settles late
+------------------------
+
+The PMOS mirror that sets VGB and VCAS waited for VBB, and its gate node carried about 1 pF. The copy
+current was doubled to 0.4 mA and the mirror devices halved, the VGB branch carries 0.4 mA, the buffer
+gate resistors are 2 kohm, and a start-up follower charges VCAS. With these the output reaches 90% of
+its final amplitude near 5 ns at tt.
+
+Simulation cost
+---------------
+
+The whole circuit first cost about 17 s per simulated ns on one core, with gear integration, reltol
+1e-4 and a noise source sampled every 1 ps. The noise samples set a breakpoint each, and the varactors
+carried self-heating nodes. With trapezoidal integration at the default reltol, the noise held for
+5 ps and self-heating off in the varactors (which carry no current), the cost fell to about 5 s per ns.
+A run that fails with trapezoidal integration is repeated once with gear integration and reltol 1e-4
+by the sweep and mid-tune benches.
+
+Open: peak VCE at the lowest band codes
+---------------------------------------
+
+The bank adds little loss at band code 0, so the tank swing there is about twice that at code 7. At
+tt the peak VCE reaches 1.70 V at code 0 against the 1.6 V limit, while codes 6 and 7 need the
+collector inductance for start-up. This stays open in signoff/pending.
