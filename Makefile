@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run test pytest signoff pending lock clean
+.PHONY: run test pytest signoff pending clean
 
 # main job: the whole circuit from enable at tt
 run:
@@ -20,9 +20,6 @@ signoff:
 
 pending:
 	@cat signoff/pending
-
-lock:
-	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
 	rm -rf build

@@ -125,4 +125,9 @@ bvars pvs 0 v=(i(vup)+i(vun))*v(sine)
 .meas tran ctot_code7_ff param='code7_cos*scale_ff'
 .meas tran qtot_code7 param='code7_cos/code7_sin'
 
+.control
+run
+rusage time
+.endc
+
 .end

@@ -101,5 +101,6 @@ if $ok eq 4
   echo "ibias_off_ua = $ibias_off"
   echo "tsettle_ns = $tsettle"
 end
+rusage time
 .endc
 .end

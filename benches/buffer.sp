@@ -150,6 +150,7 @@ echo "vgb_v = $vgbv"
 echo "vcas_v = $vcasv"
 echo "vcol_pk_v = $&vcolpk"
 echo "idrive_ma = $&iamp"
+rusage time
 .endc
 
 .end

@@ -54,5 +54,6 @@ let peak_ic_per_nx_ma = peak_ic_ma / $nx
 echo "peak_ft_ghz = $&peak_ft_ghz"
 echo "peak_ic_ma = $&peak_ic_ma"
 echo "peak_ic_per_nx_ma = $&peak_ic_per_nx_ma"
+rusage time
 .endc
 .end

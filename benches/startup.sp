@@ -35,5 +35,6 @@ tran 0.5p 12n 0 0.5p
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(outp) v(outn) v(vccs) i(vvcc) v(xdut.colp) v(xdut.coln) v(xdut.emitp) v(xdut.emitn) v(xdut.xbuffer.dp) v(xdut.xbuffer.dn) v(xdut.basep) v(xdut.basen) v(xdut.rep)
+rusage time
 .endc
 .end

@@ -51,5 +51,6 @@ let zd = mag(v(xdut.basep) - v(xdut.basen)) / 0.5
 meas ac zmag find zd at=77g
 let noise_pa_rthz = $vnval / zmag * 1e12
 echo "noise_pa_rthz = $&noise_pa_rthz"
+rusage time
 .endc
 .end

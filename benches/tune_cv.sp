@@ -96,4 +96,9 @@ bvarxs pvxs 0 v=(i(vupx)+i(vunx))*v(sine)
 .meas tran qvar_vmid param='totm_cos/totm_sin'
 .meas tran qvar_vmax param='totx_cos/totx_sin'
 
+.control
+run
+rusage time
+.endc
+
 .end

@@ -20,8 +20,8 @@ whole set with ``make signoff``.
      - R_E (46 ohm) directly on the emitter leg holds the tank Q near 2.4.
      - blocks phase noise
      - Each emitter reaches its rsil R_E through a 300 pH choke L_EE.
-     - ``tank`` bench (net conductance at every corner); fault ``emitter_choke_short`` on the
-       ``startup`` row
+     - ``tank`` bench (net conductance at every corner). A shorted choke does not stop the
+       oscillator (Design notes), so its effect waits for the model bench's loaded Q
    * - R2
      - Varactors sized from a C-V change that the junction never sees, on the emitter leg.
      - blocks tuning

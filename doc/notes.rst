@@ -58,9 +58,37 @@ carried self-heating nodes. With trapezoidal integration at the default reltol, 
 A run that fails with trapezoidal integration is repeated once with gear integration and reltol 1e-4
 by the sweep and mid-tune benches.
 
-Open: peak VCE at the lowest band codes
----------------------------------------
+Shorted emitter chokes do not stop the oscillator
+-------------------------------------------------
 
-The bank adds little loss at band code 0, so the tank swing there is about twice that at code 7. At
-tt the peak VCE reaches 1.70 V at code 0 against the 1.6 V limit, while codes 6 and 7 need the
-collector inductance for start-up. This stays open in signoff/pending.
+The plan's review suggested a planted fault that shorts the emitter chokes. With both chokes entered
+as 300 fH the whole circuit still started in 3.8 ns at tt and drew 105 mW instead of 84 mW (``startup``
+on a patched copy), because the collector load and the divider leave enough negative conductance over
+the extra emitter loss. The choke's effect is on the loaded Q and so on phase noise, which the model
+bench will judge. The planted circuit fault is therefore a slow enable inverter, which the start-up row
+catches.
+
+Open: tank swing spread across the band codes
+---------------------------------------------
+
+The bank adds about 15 mS of loss per side at band code 7 and almost none at code 0, so the tank swing
+at code 0 is about 2.3 times that at code 7. Three rows follow from that spread and stay open in
+signoff/pending: peak VCE at the low codes, pushing at the corners (mid-tune falls in band 0 there and
+the frequency follows the swing) and start-up at codes 6 and 7 at slow_cold. The attempts so far, each
+run with ``signoff sim`` on the sweep machinery (``lobar/runner.py``) at the corners named:
+
+1. Core current. At 20 mA the swing at every code was far too large (first build above). At 10 mA
+   (tt) code 0 reached a peak VCE of 1.61 V, but code 7 no longer settled within 2 ns. With R_E at
+   42 ohm (about 9 mA at rest) code 0 at fast_hot still reached 1.98 V, because the large swing
+   rectifies the emitter current back up. With R_E at 22 ohm (about 14 mA) code 6 at slow_cold still
+   did not settle within 2.5 ns.
+2. Collector inductance and gate inductor. L_C of 10 to 12 pH with a 45 to 50 pH gate inductor cut
+   the peak VCE at code 0 to 1.57 to 1.63 V at tt, but code 7 stopped oscillating, because the
+   inductive collector load supplies part of the negative conductance through C_BC.
+3. Base bias resistance. Raising the in-phase damping resistor from 20 ohm to 600 ohm and 1.6 kohm,
+   so that the rectified base current would pull the base bias down at large swing, left the peak VCE
+   at code 0, fast_hot, at 1.82 to 1.84 V.
+
+Even with no collector swing, an emitter swing near 0.3 V at code 0 brings the peak VCE to about 1.7 V
+at 1.89 V supply. The swing at code 0 has to be held near 0.3 V on the base while code 7 keeps its
+start-up margin, which calls for amplitude control of the core current. That is the next design step.

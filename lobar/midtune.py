@@ -3,7 +3,7 @@
 import sys
 
 from .measure import MeasureError
-from .runner import Point, environment, evaluate, simulate
+from .runner import Point, environment, evaluate, run_timed, simulate
 from .tuning import nearest_band, pushing, secant_step
 
 TARGET_GHZ = 76.5
@@ -77,4 +77,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_timed(main))

@@ -1,6 +1,7 @@
 """One transient of the whole LOBAR circuit from its EN-high operating point."""
 
 import os
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -168,3 +169,11 @@ def evaluate(table, stop=STOP_S, window=MEASURE_S, min_amplitude=0.1):
     growth = 100.0 * (amplitudes[late].mean() / amplitudes[earlier].mean() - 1.0)
     oscillating = amplitude >= min_amplitude and abs(growth) < 5.0
     return Result(freq / 1e9, amplitude, growth, power_dbm(amplitude, LOAD_OHM), oscillating=oscillating, **levels)
+
+
+def run_timed(main):
+    """Run a bench's main and print the CPU time of its ngspice runs, failed or not."""
+    try:
+        return main()
+    finally:
+        print(f"cpu time {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f} s")

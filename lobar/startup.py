@@ -12,7 +12,7 @@ ENABLE_S = 0.2e-9
 FINAL_START_S = 10e-9
 FINAL_STOP_S = 12e-9
 LOAD_OHM = 100.0
-FIGURES = ["t90_ns", "period_spread_pct", "pout_dbm", "power_mw", "inphase_db"]
+FIGURES = ["freq_ghz", "t90_ns", "period_spread_pct", "pout_dbm", "power_mw", "inphase_db"]
 
 
 def inphase_db(time, output, common, start, stop):
@@ -57,7 +57,7 @@ def main():
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    print(f"{values['freq_ghz']:.4f} GHz, core V_E {values['ve_v']:.3f} V, base swing {values['base_swing_v']:.3f} V, "
+    print(f"core V_E {values['ve_v']:.3f} V, base swing {values['base_swing_v']:.3f} V, "
           f"collector swing {values['collector_swing_v']:.3f} V, peak VCE {values['vce_peak_v']:.3f} V")
     for name in FIGURES:
         print(f"{name} = {values[name]:.6g}")

@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from .measure import MeasureError
-from .runner import Point, environment, evaluate, simulate
+from .runner import Point, environment, evaluate, run_timed, simulate
 from .tuning import band_range, coverage_margin, least_overlap
 
 BANDS = range(8)
@@ -68,4 +68,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_timed(main))
