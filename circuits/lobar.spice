@@ -2,42 +2,42 @@
 
 * bias
 xbias iref en vbb vgb vcas vcc gnd lobar_bias
-xdvbb vbb gnd cap_cmim w=13u l=13u
+xdvbb vbb gnd cap_cmim w=13u l=13u ; 254 ff, a 1.35 pf cap held vbb back after enable
 * the joined base-inductor ends reach vbb through rdamp, which carries no
 * differential current but spoils the in-phase mode of the two halves
-xrdamp vbb vbbt gnd rsil w=4u l=10u
+xrdamp vbb vbbt gnd rsil w=4u l=10u ; about 20 ohm, a few mv of base-current drop
 * vcas decoupled in the buffer
 
 * tank
-xlbp vbbt basep inductor l=15.5p
-xlbn vbbt basen inductor l=15.5p
+xlbp vbbt basep inductor l=15.5p ; sets band 5 over 76 to 77 ghz at tt
+xlbn vbbt basen inductor l=15.5p ; as xlbp
 xcore basep basen colp coln emitp emitn rep ren gnd lobar_core
 xtune basep basen vtunep vtunen band0 band1 band2 gnd lobar_tune
-xdvtp vtunep gnd cap_cmim w=20u l=20u
-xdvtn vtunen gnd cap_cmim w=20u l=20u
+xdvtp vtunep gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the varactor cathodes
+xdvtn vtunen gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the anode bias
 
 * emitter chokes
-xleep emitp rep inductor l=300p
-xleen emitn ren inductor l=300p
+xleep emitp rep inductor l=300p ; 145 ohm at 77 ghz keeps r_e off the tank
+xleen emitn ren inductor l=300p ; as xleep
 
 * collector loads
-xlcp vcc colp inductor l=18p
-xlcn vcc coln inductor l=18p
+xlcp vcc colp inductor l=18p ; below resonance with the collector node, 12 ph stopped band code 7 starting
+xlcn vcc coln inductor l=18p ; as xlcp
 
 * output buffer
-xlgp colp bufinp inductor l=35p
-xlgn coln bufinn inductor l=35p
+xlgp colp bufinp inductor l=35p ; well below the 78 ph gate resonance, which loaded the collector with 28 ohm
+xlgn coln bufinn inductor l=35p ; as xlgp
 xbuffer bufinp bufinn srcp srcn outp outn vgb vcas gnd lobar_buffer
-xlsp srcp gnd inductor l=20p
-xlsn srcn gnd inductor l=20p
-xldp vcc outp inductor l=250p
-xldn vcc outn inductor l=250p
+xlsp srcp gnd inductor l=20p ; least spread of buffer gain over the corners
+xlsn srcn gnd inductor l=20p ; as xlsp
+xldp vcc outp inductor l=250p ; buffer gain is flat above 250 ph
+xldn vcc outn inductor l=250p ; as xldp
 
 * supply decoupling
-xdvcc1 vcc gnd cap_cmim w=40u l=40u
-xdvcc2 vcc gnd cap_cmim w=40u l=40u
+xdvcc1 vcc gnd cap_cmim w=40u l=40u ; 2.4 pf, ac ground for l_c and the loads
+xdvcc2 vcc gnd cap_cmim w=40u l=40u ; as xdvcc1
 
-* wire loads
+* estimated wire loads
 xwbp basep gnd cparasitic c=8f
 xwbn basen gnd cparasitic c=8f
 xwep emitp gnd cparasitic c=4f

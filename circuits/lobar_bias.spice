@@ -11,7 +11,7 @@ xmhead vccsw enb vcc vcc sg13_hv_pmos w=200u l=0.45u ng=40 ; 50 to 90 mv drop at
 
 * core base reference
 xqref iref vbb eref gnd npn13G2 Nx=1 ; 0.5 ma from iref, about 85 mv below the core vbe
-xrref eref gnd gnd rsil w=0.5u l=88.3u ; 27.4 r_e, ratio 24 plus the vbe offset, 12.0 ma core current at tt
+xrref eref gnd gnd rsil w=0.5u l=88.3u ; about 1.26 kohm, sets vbb near 1.45 v and 12.9 ma per core side at tt
 xmfb sinkb iref vbb vbb sg13_lv_pmos w=40u l=0.13u ng=8 ; low vgs keeps qref vce above 0.32 v
 xqsb sinkb sinkb gnd gnd npn13G2 Nx=1 ; lifts the drain so the 2.2 v startup peak on iref stays under the lv gate rating
 xmup vbb pg vccsw vccsw sg13_lv_pmos w=70u l=0.5u ng=14 ; 0.66 ma, covers the two core base currents while they oscillate
@@ -32,7 +32,7 @@ xmgd vgb vgb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ; 1/20 of the 40 um buffer d
 * cascode base reference
 xmco ycas pg vccsw vccsw sg13_lv_pmos w=20u l=0.5u ng=4 ; 0.2 ma into qc
 xqc ycas vcas ec gnd npn13G2 Nx=1 ; vbe reference for the cascode
-xrc ec gnd gnd rppd w=1u l=13u ; rppd for its low tempco, buffer drain at 0.50 v at tt
+xrc ec gnd gnd rppd w=1u l=13u ; rppd for its low tempco, buffer drain at 0.56 v at tt to keep the cascode vce down
 xmfc sinkc ycas vcas vcas sg13_lv_pmos w=40u l=0.13u ng=8 ; same follower as on vbb
 xqsc sinkc sinkc gnd gnd npn13G2 Nx=1 ; lifts the follower drain
 xmcup vcas pg vccsw vccsw sg13_lv_pmos w=20u l=0.5u ng=4 ; 190 ua, room for 2 x 40 ua of cascode base current

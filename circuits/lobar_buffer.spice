@@ -13,7 +13,7 @@ xm1n dn gn sourcen gnd sg13_lv_nmos w=40u l=0.13u ng=20   ; 8 ma at 0.2 ma/um, 2
 * common base
 xq2p outp vcas dp gnd npn13G2 Nx=4             ; 2 ma per nx, 98% of peak ft with room for signal peaks
 xq2n outn vcas dn gnd npn13G2 Nx=4             ; 2 ma per nx, 98% of peak ft with room for signal peaks
-xcb vcas gnd cap_cmim w=12u l=12u              ; 216 ff, 10 ohm at 77 ghz where the two sides mostly cancel, and vcas settles in 2 ns
+xcb vcas gnd cap_cmim w=12u l=12u              ; 216 ff, 10 ohm at 77 ghz on the shared base, 600 ff slowed vcas at enable
 
 * wiring
 xwgp gp gnd cparasitic c=2f

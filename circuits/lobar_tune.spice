@@ -1,7 +1,7 @@
 .subckt lobar_tune basep basen vtunep vtunen band0 band1 band2 gnd
 
 * varactors, p side
-xvarp1 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ 8 x nx=8 gives about 105 fF per side through the coupling cap
+xvarp1 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ 8 x nx=8 gives about 105 fF per side through the coupling cap, no self-heating in a junction with no current
 xvarp2 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarp3 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarp4 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
@@ -10,10 +10,10 @@ xvarp6 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarp7 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarp8 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
 xcouplep basep anodep cap_cmim w=24u l=24u $ 7.3x the junctions, branch still falls 9.7%
-xbiasp anodep vtunen gnd rppd w=0.5u l=4.5u $ 10 kohm, light tank load and 10 ns anode settling
+xbiasp anodep vtunen gnd rppd w=0.5u l=4.5u $ 2.5 kohm, q near 130 from this load and 2.5 ns anode settling after enable
 
 * varactors, n side
-xvarn1 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ 8 x nx=8 gives about 105 fF per side through the coupling cap
+xvarn1 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ 8 x nx=8 gives about 105 fF per side through the coupling cap, no self-heating in a junction with no current
 xvarn2 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarn3 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarn4 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
@@ -22,7 +22,7 @@ xvarn6 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarn7 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarn8 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
 xcouplen basen anoden cap_cmim w=24u l=24u $ 7.3x the junctions, branch still falls 9.7%
-xbiasn anoden vtunen gnd rppd w=0.5u l=4.5u $ 10 kohm, light tank load and 10 ns anode settling
+xbiasn anoden vtunen gnd rppd w=0.5u l=4.5u $ 2.5 kohm, q near 130 from this load and 2.5 ns anode settling after enable
 
 * band bit 0
 xcapb0c1p basep b0c1p cap_cmim w=2.05u l=2.05u $ 6.6 fF, 5.5 fF step per side for two cells

@@ -33,7 +33,7 @@ Blocks
    * - lobar_buffer
      - circuits/lobar_buffer.spice
      - sg13_lv_nmos 40 um / 0.13 um common source and npn13G2 Nx=4 common base per side, 216 fF input
-       coupling, 2 kohm gate bias resistors, 600 fF on VCAS
+       coupling, 2 kohm gate bias resistors, 216 fF on VCAS
    * - lobar
      - circuits/lobar.spice
      - L_B 15.5 pH, L_EE 300 pH, L_C 18 pH, gate 35 pH, source 20 pH and load 250 pH inductors, the
@@ -104,8 +104,10 @@ VTUNEP and the anodes are biased from VTUNEN through 2.5 kohm of rppd, so every 
 biased by exactly Vtune. The branch is 104 fF per side at 0 V and falls by 9.7% at 1.8 V at tt
 (``tune_cv``). The bank has 2, 4 and 8 equal cells for BAND0, BAND1 and BAND2, each 6.6 fF on either
 side of a 2 um switch, which gives 5.5 fF per side per LSB at an on/off ratio of 2.5 and an on-state Q
-of 2.0 at tt (``bank``). The switch nodes are held at 0 V. With the tank swing at the low band codes
-their junctions conduct on the negative peaks, which shrinks the steps between the upper bands.
+of 2.0 at tt (``bank``). In the whole circuit the steps between the upper bands are smaller than those
+between the lower bands (0.25 GHz from code 0 to 1 against 0.40 GHz from code 3 to 4 at the low band
+edges at tt, ``sweep``), where the tank swing is largest. The cause is not isolated yet. The switch
+nodes are held at 0 V, and their junctions may conduct on the negative peaks of the larger swing.
 
 Bias and enable
 ---------------
@@ -177,4 +179,7 @@ CPU budget
 One simulated nanosecond of the whole circuit costs about 5 s of one core at tt (the startup bench,
 12 ns in about 60 s, trapezoidal integration, 0.5 ps maximum step). Cold corners cost up to about
 7 s. A sweep point costs about 15 s, so the sweep takes about 15 CPU-minutes per corner and runs four
-points at a time. RUN_TIME
+points at a time. The whole ``signoff run`` took 14.5 minutes on 8 cores and 101 CPU-minutes, of
+which the sweep took 48, the startup runs 33 (19 runs) and midtune 13. ``.ci/run`` prints the CPU
+time of every bench after the run (``python3 -m lobar.cputime build/signoff/lobar``). No single
+ngspice run comes near the 15-minute limit.

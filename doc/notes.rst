@@ -45,8 +45,12 @@ Buffer bias settles late
 
 The PMOS mirror that sets VGB and VCAS waited for VBB, and its gate node carried about 1 pF. The copy
 current was doubled to 0.4 mA and the mirror devices halved, the VGB branch carries 0.4 mA, the buffer
-gate resistors are 2 kohm, and a start-up follower charges VCAS. With these the output reaches 90% of
-its final amplitude near 5 ns at tt.
+gate resistors are 2 kohm, and a start-up follower charges VCAS. The output still reached 90% of its
+amplitude only after 5.3 ns at tt and 5.0 ns at slow_cold. Two more causes were found. The 4 um hv
+NMOS of the enable inverter needed about 1 ns to pull down the 0.5 pF gate of the bias header, and
+above 0.8 V at -40 C the VCAS follower runs out of headroom, so the 600 fF cascode decoupling was
+charged by 0.19 mA alone. The inverter NMOS is now 20 um and the cascode decoupling 216 fF. Start-up
+takes 3.39 ns at tt, 4.52 ns at slow_cold and 2.75 ns at fast_hot (``startup`` in the whole run).
 
 Simulation cost
 ---------------

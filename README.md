@@ -29,12 +29,38 @@ band bank, the bias is a mirror from a bench reference current, and a MOS-HBT ca
 
 ## Results
 
-All figures are from the schematic with estimated wire loads; the core is not drawn yet. Each names the
-run that made it (`signoff sim signoff/lobar.toml BENCH --corner CORNER`, or `make signoff` for all).
+All figures are from the schematic with estimated wire loads; the core is not drawn yet. Each row names
+the bench that made it, in the whole `signoff run signoff/lobar.toml` (`make signoff`); one bench at one
+corner is `signoff sim signoff/lobar.toml BENCH --corner CORNER`.
 The specification's limits are in signoff/lobar.limits.toml. Rows that are not met are listed, with
 their reasons, in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| Start-up, EN to 90% amplitude (band 4) | at most 5 ns | 3.39 ns | 4.52 ns | 2.75 ns | startup |
+| Start-up over 10 mismatch seeds | at most 5 ns | 3.36 to 3.47 ns | | | startup |
+| Start-up at band codes 0 and 7, Vtune 0 V (project) | at most 5 ns | 3.89, 4.12 ns | 4.34 ns, does not start | 2.79, 3.63 ns | startup |
+| Clean period, spread of settled periods | at most 1% | 0.15% | 0.15% | 0.29% | startup |
+| Frequency at band 4, Vtune = VCC/2 | | 77.32 GHz | | | startup |
+| Output power at band 4 | | 6.74 dBm | 5.54 dBm | 6.95 dBm | startup |
+| Output power over 10 mismatch seeds | at least -3 dBm | 5.78 to 7.11 dBm | | | startup |
+| Supply power | at most 130 mW | 83.8 mW | 74.0 mW | 91.8 mW | startup |
+| In-phase against differential output swing (project) | at most -6 dB | -15.4 dB | -20.1 dB | -14.1 dB | startup |
+| Best band's margin over 76 to 77 GHz | at least 0 GHz | 0.02 GHz | -0.52 GHz | -1.94 GHz | sweep |
+| Band span, codes 7 to 0 | | 75.20 to 78.99 GHz | 74.07 to 76.48 GHz (bands 0 to 5) | 77.95 to 81.84 GHz | sweep |
+| Least overlap of adjacent bands | at least 0.5 GHz (project 1.0) | 0.72 GHz | not measured | 1.24 GHz | sweep |
+| Bands oscillating at every tuning point | 8 | 8 | 6 | 8 | sweep |
+| Peak VCE of core and buffer HBTs | at most 1.6 V | 1.70 V | 1.57 V | 1.80 V | sweep |
+| One band over 76 to 81 GHz (stretch) | at least 0 GHz | -2.01 GHz | | | sweep |
+| Pushing at mid-tune, largest step | at most 1 GHz/V | 1.11 GHz/V | 2.99 GHz/V | 2.18 GHz/V | midtune |
+| Output power at mid-tune | at least -3 dBm | 5.96 dBm | 6.80 dBm | 5.53 dBm | midtune |
+| Phase noise at 1 MHz | at most -80 dBc/Hz | not built | | | model |
+| Model frequency error | at most 1% | not built | | | model |
+
+All values are schematic. At fast_hot no band reaches 76.5 GHz, so mid-tune there is the nearest point,
+band 7 at Vtune = 0 V (77.94 GHz). The block benches (`ft`, `tank`, `tune_cv`, `bank`, `buffer`,
+`bias`) and their rows are described in doc/design.rst. The whole `signoff run` took 14.5 minutes on
+8 cores and 101 CPU-minutes; it ends SIGNOFF OPEN.
 
 ## Use
 
