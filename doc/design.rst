@@ -116,7 +116,7 @@ IREF flows into an npn13G2 reference whose emitter resistor is rsil of the same 
 shunt follower holds VBB, and a 0.66 mA PMOS pull-up supplies the core's base current while it
 oscillates. While VBB is low the IREF pin rises and an npn follower from the pin charges the base
 nodes, which brings VBB up in about 1 ns. A 0.4 mA copy of the reference feeds a PMOS mirror that sets
-VGB (through a diode-connected NMOS) and VCAS (a VBE above 0.6 V, with its own start-up follower). EN
+VGB (through a diode-connected NMOS) and VCAS (a VBE above about 0.56 V at tt, with its own start-up follower). EN
 drives an sg13_hv_nmos inverter with an rhigh load. Its output switches an sg13_hv_pmos header for the
 mirror and the hv NMOS pull-downs on every bias node, so no lv gate sees the full rail. The bias block
 draws 1.8 mA at tt and 1.9 mA at fast_hot (``bias``).
@@ -141,7 +141,7 @@ and III) places MOS or HBT varactors on the emitter leg. Here the kit's B-C junc
 10%, so the varactors and the band bank sit between the bases, where their whole change reaches the
 tank. The core is biased at 1.5 mA per Nx instead of at the fT peak, for the swing and VCE reasons
 above. The divider is near n = 0.45 and L_B near 15.5 pH. The buffer's gate inductor is detuned, and
-VCAS sets 0.6 V on the buffer's NMOS drain to keep the cascode below the VCE limit.
+VCAS sets about 0.56 V on the buffer's NMOS drain at tt to keep the cascode below the VCE limit.
 
 Verification
 ------------
@@ -166,7 +166,8 @@ benches are:
    * - midtune
      - command
      - band and Vtune for 76.5 GHz at the corner's VCC, then the same pin voltages at 1.71, 1.755,
-       1.80, 1.845 and 1.89 V
+       1.80, 1.845 and 1.89 V. Where no band comes within 0.1 GHz of 76.5 GHz it prints no figure and
+       reports the nearest point
 
 Frequency comes from interpolated zero crossings of v(OUTP) - v(OUTN) and power from the fundamental
 of that difference into 100 ohm (lobar/measure.py). A sweep point counts as oscillating when its
@@ -180,6 +181,7 @@ One simulated nanosecond of the whole circuit costs about 5 s of one core at tt 
 12 ns in about 60 s, trapezoidal integration, 0.5 ps maximum step). Cold corners cost up to about
 7 s. A sweep point costs about 15 s, so the sweep takes about 15 CPU-minutes per corner and runs four
 points at a time. The whole ``signoff run`` took 14.5 minutes on 8 cores and 101 CPU-minutes, of
-which the sweep took 48, the startup runs 33 (19 runs) and midtune 13. ``.ci/run`` prints the CPU
+which the sweep took 48, the startup runs 33 (19 runs) and midtune 13. A second run from a fresh
+clone took 15.8 minutes and 111 CPU-minutes. ``.ci/run`` prints the CPU
 time of every bench after the run (``python3 -m lobar.cputime build/signoff/lobar``). No single
 ngspice run comes near the 15-minute limit.

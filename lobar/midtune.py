@@ -8,6 +8,7 @@ from .tuning import nearest_band, pushing, secant_step
 
 TARGET_GHZ = 76.5
 TOLERANCE_GHZ = 0.03
+REACH_GHZ = 0.1
 SEARCH_STEPS = 6
 SUPPLIES = [1.71, 1.755, 1.80, 1.845, 1.89]
 
@@ -54,27 +55,26 @@ def search(env):
         best = min(best, (abs(f_next - TARGET_GHZ), x_next, f_next))
     error, vtune, freq = best
     print(f"mid-tune at band {band}, vtune {vtune:.4f} V: {freq:.4f} GHz, {error:.4f} GHz from 76.5 GHz")
-    return band, vtune, vcc
+    return band, vtune, vcc, error
 
 
 def main():
-    try:
-        env = environment()
-        band, vtune, vcc = search(env)
-        held = tuned(band, vtune, vcc)
-        at_corner = measure(held, "midtune", env)
-        freqs = []
-        for index, supply in enumerate(SUPPLIES):
-            point = Point(band, held.vtunep, held.vtunen, supply)
-            freqs.append(measure(point, f"supply{index}", env).freq_ghz)
-        slope = pushing(SUPPLIES, freqs)
-    except MeasureError as error:
-        print(f"midtune: {error}", file=sys.stderr)
-        return 1
+    env = environment()
+    band, vtune, vcc, error = search(env)
+    held = tuned(band, vtune, vcc)
+    at_corner = measure(held, "midtune", env)
+    freqs = []
+    for index, supply in enumerate(SUPPLIES):
+        point = Point(band, held.vtunep, held.vtunen, supply)
+        freqs.append(measure(point, f"supply{index}", env).freq_ghz)
+    slope = pushing(SUPPLIES, freqs)
+    if error > REACH_GHZ:
+        raise MeasureError(f"no band reaches 76.5 GHz at this corner; at the nearest point the pushing is "
+                           f"{slope:.4f} GHz/V and the output power {at_corner.pout_dbm:.3f} dBm")
     print(f"pushing_ghz_per_v = {slope:.4f}")
     print(f"pout_dbm = {at_corner.pout_dbm:.3f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(run_timed(main))
+    sys.exit(run_timed("midtune", main))

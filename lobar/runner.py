@@ -171,9 +171,13 @@ def evaluate(table, stop=STOP_S, window=MEASURE_S, min_amplitude=0.1):
     return Result(freq / 1e9, amplitude, growth, power_dbm(amplitude, LOAD_OHM), oscillating=oscillating, **levels)
 
 
-def run_timed(main):
-    """Run a bench's main and print the CPU time of its ngspice runs, failed or not."""
+def run_timed(name, main):
+    """Run a bench's main, print the CPU time of its ngspice runs, then any failure as the last line."""
     try:
-        return main()
-    finally:
+        status = main()
+    except MeasureError as error:
         print(f"cpu time {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f} s")
+        print(f"{name}: {error}")
+        return 1
+    print(f"cpu time {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f} s")
+    return status

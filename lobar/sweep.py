@@ -3,7 +3,6 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from .measure import MeasureError
 from .runner import Point, environment, evaluate, run_timed, simulate
 from .tuning import band_range, coverage_margin, least_overlap
 
@@ -26,16 +25,12 @@ def run_point(job):
 
 
 def main():
-    try:
-        env = environment()
-        vcc = float(env["SIGNOFF_VDD"])
-        jobs = [(band, index, vtune, common, env)
-                for band in BANDS for index, (vtune, common) in enumerate(tuning_points(vcc))]
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            results = list(pool.map(run_point, jobs))
-    except MeasureError as error:
-        print(f"sweep: {error}", file=sys.stderr)
-        return 1
+    env = environment()
+    vcc = float(env["SIGNOFF_VDD"])
+    jobs = [(band, index, vtune, common, env)
+            for band in BANDS for index, (vtune, common) in enumerate(tuning_points(vcc))]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(run_point, jobs))
 
     bands, complete, vce_peak = {}, [], 0.0
     for band, vtune, result in results:
@@ -68,4 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(run_timed(main))
+    sys.exit(run_timed("sweep", main))

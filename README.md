@@ -45,22 +45,23 @@ their reasons, in signoff/pending.
 | Output power at band 4 | | 6.74 dBm | 5.54 dBm | 6.95 dBm | startup |
 | Output power over 10 mismatch seeds | at least -3 dBm | 5.78 to 7.11 dBm | | | startup |
 | Supply power | at most 130 mW | 83.8 mW | 74.0 mW | 91.8 mW | startup |
-| In-phase against differential output swing (project) | at most -6 dB | -15.4 dB | -20.1 dB | -14.1 dB | startup |
+| In-phase against differential output swing, codes 0 and 7 (project) | at most -6 dB | -15.2, -17.9 dB | -20.6 dB, does not start | -12.8, -15.2 dB | startup |
 | Best band's margin over 76 to 77 GHz | at least 0 GHz | 0.02 GHz | -0.52 GHz | -1.94 GHz | sweep |
 | Band span, codes 7 to 0 | | 75.20 to 78.99 GHz | 74.07 to 76.48 GHz (bands 0 to 5) | 77.95 to 81.84 GHz | sweep |
 | Least overlap of adjacent bands | at least 0.5 GHz (project 1.0) | 0.72 GHz | not measured | 1.24 GHz | sweep |
 | Bands oscillating at every tuning point | 8 | 8 | 6 | 8 | sweep |
 | Peak VCE of core and buffer HBTs | at most 1.6 V | 1.70 V | 1.57 V | 1.80 V | sweep |
 | One band over 76 to 81 GHz (stretch) | at least 0 GHz | -2.01 GHz | | | sweep |
-| Pushing at mid-tune, largest step | at most 1 GHz/V | 1.11 GHz/V | 2.99 GHz/V | 2.18 GHz/V | midtune |
-| Output power at mid-tune | at least -3 dBm | 5.96 dBm | 6.80 dBm | 5.53 dBm | midtune |
+| Pushing at mid-tune, largest step | at most 1 GHz/V | 1.11 GHz/V | 2.99 GHz/V | no mid-tune (2.18 GHz/V at 77.94 GHz) | midtune |
+| Output power at mid-tune | at least -3 dBm | 5.96 dBm | 6.80 dBm | no mid-tune (5.53 dBm at 77.94 GHz) | midtune |
 | Phase noise at 1 MHz | at most -80 dBc/Hz | not built | | | model |
 | Model frequency error | at most 1% | not built | | | model |
 
-All values are schematic. At fast_hot no band reaches 76.5 GHz, so mid-tune there is the nearest point,
-band 7 at Vtune = 0 V (77.94 GHz). The block benches (`ft`, `tank`, `tune_cv`, `bank`, `buffer`,
-`bias`) and their rows are described in doc/design.rst. The whole `signoff run` took 14.5 minutes on
-8 cores and 101 CPU-minutes; it ends SIGNOFF OPEN.
+All values are schematic. At fast_hot no band reaches 76.5 GHz, so that corner has no mid-tune point;
+the midtune bench prints no figure there and reports the nearest point, band 7 at Vtune = 0 V
+(77.94 GHz). The block benches (`ft`, `tank`, `tune_cv`, `bank`, `buffer`,
+`bias`) and their rows are described in doc/design.rst. The whole `signoff run` took 14.5 to 16 minutes on
+8 cores and 101 to 111 CPU-minutes in the runs made so far; it ends SIGNOFF OPEN.
 
 ## Use
 
