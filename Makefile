@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run test pytest signoff pending clean
+.PHONY: run test pytest signoff pending plots clean
 
 # main job: the whole circuit from enable at tt
 run:
@@ -20,6 +20,10 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# document plots from the last whole run
+plots:
+	$(PYTHON) -m lobar.plots build/signoff/lobar doc
 
 clean:
 	rm -rf build

@@ -181,7 +181,7 @@ One simulated nanosecond of the whole circuit costs about 5 s of one core at tt 
 12 ns in about 60 s, trapezoidal integration, 0.5 ps maximum step). Cold corners cost up to about
 7 s. A sweep point costs about 15 s, so the sweep takes about 15 CPU-minutes per corner and runs four
 points at a time. The whole ``signoff run`` took 14.5 minutes on 8 cores and 101 CPU-minutes, of
-which the sweep took 48, the startup runs 33 (19 runs) and midtune 13. A second run from a fresh
-clone took 15.8 minutes and 111 CPU-minutes. ``.ci/run`` prints the CPU
+which the sweep took 48, the startup runs 33 (19 runs) and midtune 13. Two runs of ``.ci/run`` from
+fresh clones took 15.8 and 16.2 minutes, 111 and 113 CPU-minutes. ``.ci/run`` prints the CPU
 time of every bench after the run (``python3 -m lobar.cputime build/signoff/lobar``). No single
 ngspice run comes near the 15-minute limit.
