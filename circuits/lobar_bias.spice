@@ -2,17 +2,17 @@
 
 * enable inverter
 xrinv vcc enb gnd rhigh w=0.5u l=30u ; about 80k, 22 ua while enabled
-xminv enb en gnd gnd sg13_hv_nmos w=20u l=0.45u ; pulls the 0.5 pf header gate down in about 0.2 ns
+xminv enb en gnd gnd sg13_hv_nmos w=20u l=0.45u ; drives the large header gate, with 4 um the output reached 90% 1.6 ns later at tt
 
 * switched supply
 * every mirror pmos sits on vccsw, which is grounded while disabled. an off lv pmos
 * with its source on vcc and its drain at 0 v would see the full rail on its gate.
-xmhead vccsw enb vcc vcc sg13_hv_pmos w=200u l=0.45u ng=40 ; 50 to 90 mv drop at 1 ma; 100u starved the vbb pull-up at slow_cold
+xmhead vccsw enb vcc vcc sg13_hv_pmos w=200u l=0.45u ng=40 ; 80 to 90 mv drop at 1.6 to 1.9 ma, 100u starved the vbb pull-up at slow_cold
 
 * core base reference
 xqref iref vbb eref gnd npn13G2 Nx=1 ; 0.5 ma from iref, about 85 mv below the core vbe
 xrref eref gnd gnd rsil w=0.5u l=88.3u ; about 1.26 kohm, sets vbb near 1.45 v and 12.9 ma per core side at tt
-xmfb sinkb iref vbb vbb sg13_lv_pmos w=40u l=0.13u ng=8 ; low vgs keeps qref vce above 0.32 v
+xmfb sinkb iref vbb vbb sg13_lv_pmos w=40u l=0.13u ng=8 ; holds iref 0.5 to 0.7 v below vbb, so qref runs at only 0.22 to 0.26 v vce
 xqsb sinkb sinkb gnd gnd npn13G2 Nx=1 ; lifts the drain so the 2.2 v startup peak on iref stays under the lv gate rating
 xmup vbb pg vccsw vccsw sg13_lv_pmos w=70u l=0.5u ng=14 ; 0.66 ma, covers the two core base currents while they oscillate
 * while vbb is low the iref pin rises and this follower charges the tank's
@@ -23,7 +23,7 @@ xqkick vccsw iref vbb gnd npn13G2 Nx=1 ; startup
 * derived current
 xqx pg vbb ex gnd npn13G2 Nx=1 ; 0.4 ma copy of iref, charges the mirror gates in about 1.5 ns
 xrx ex gnd gnd rsil w=0.5u l=114.4u ; 1.3 rref, same rsil family as rref
-xmpg pg pg vccsw vccsw sg13_lv_pmos w=40u l=0.5u ng=8 ; pg stays near 1 v at slow_cold, so qx keeps out of saturation
+xmpg pg pg vccsw vccsw sg13_lv_pmos w=40u l=0.5u ng=8 ; pg sits at 0.88 to 1.16 v over the corners, 0.26 to 0.58 v below vbb
 
 * buffer gate bias
 xmgo vgb pg vccsw vccsw sg13_lv_pmos w=42.8u l=0.5u ng=8 ; 0.4 ma, charges the buffer gate network in about 1.5 ns

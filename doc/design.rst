@@ -114,7 +114,8 @@ Bias and enable
 
 IREF flows into an npn13G2 reference whose emitter resistor is rsil of the same family as R_E. A PMOS
 shunt follower holds VBB, and a 0.66 mA PMOS pull-up supplies the core's base current while it
-oscillates. While VBB is low the IREF pin rises and an npn follower from the pin charges the base
+oscillates. The follower holds the IREF pin 0.5 to 0.7 V below VBB, so the reference HBT runs
+in soft saturation (Design notes, open). While VBB is low the IREF pin rises and an npn follower from the pin charges the base
 nodes, which brings VBB up in about 1 ns. A 0.4 mA copy of the reference feeds a PMOS mirror that sets
 VGB (through a diode-connected NMOS) and VCAS (a VBE above about 0.56 V at tt, with its own start-up follower). EN
 drives an sg13_hv_nmos inverter with an rhigh load. Its output switches an sg13_hv_pmos header for the

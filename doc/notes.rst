@@ -72,6 +72,18 @@ the extra emitter loss. The choke's effect is on the loaded Q and so on phase no
 bench will judge. The planted circuit fault is therefore a slow enable inverter, which the start-up row
 catches.
 
+Open: bias reference transistors in soft saturation
+---------------------------------------------------
+
+A check of the bias block's operating point (``bias`` bench deck at its enabled operating point, three
+corners) shows the IREF pin 0.5 to 0.7 V below VBB, because the PMOS shunt follower needs that much
+source-gate voltage. The reference npn13G2 therefore runs at only 0.22 to 0.26 V VCE with its B-C
+junction forward biased, and the copy transistor for the PMOS mirror sits 0.26 to 0.58 V below VBB on
+its collector. The loop still sets the core current (12.4 to 13.4 mA over the corners), but the
+reference no longer behaves as a plain diode-connected mirror, so its tracking of R_E over the rsil
+corners is not what the plan assumes. A level shift in the follower, or a follower with less gate
+voltage, is needed in the next revision of lobar_bias.
+
 Open: tank swing spread across the band codes
 ---------------------------------------------
 

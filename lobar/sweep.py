@@ -48,7 +48,11 @@ def main():
         print(f"band {band}: {low:.3f} to {high:.3f} GHz")
 
     print(f"bands_oscillating = {len(complete)}")
-    print(f"vce_peak_v = {vce_peak:.4f}")
+    # a band that has not settled has not reached its full swing, so its VCE is not the peak
+    if len(complete) == len(BANDS):
+        print(f"vce_peak_v = {vce_peak:.4f}")
+    else:
+        print(f"peak VCE not measured: some bands do not settle ({vce_peak:.4f} V over the points that ran)")
     if complete:
         margin, best = coverage_margin(oscillating, *WINDOW_GHZ)
         print(f"best band for 76 to 77 GHz: {best}")

@@ -50,7 +50,7 @@ their reasons, in signoff/pending.
 | Band span, codes 7 to 0 | | 75.20 to 78.99 GHz | 74.07 to 76.48 GHz (bands 0 to 5) | 77.95 to 81.84 GHz | sweep |
 | Least overlap of adjacent bands | at least 0.5 GHz (project 1.0) | 0.72 GHz | not measured | 1.24 GHz | sweep |
 | Bands oscillating at every tuning point | 8 | 8 | 6 | 8 | sweep |
-| Peak VCE of core and buffer HBTs | at most 1.6 V | 1.70 V | 1.57 V | 1.80 V | sweep |
+| Peak VCE of core and buffer HBTs, every band settled | at most 1.6 V | 1.70 V | not measured (1.57 V over bands 0 to 5) | 1.80 V | sweep |
 | One band over 76 to 81 GHz (stretch) | at least 0 GHz | -2.01 GHz | | | sweep |
 | Pushing at mid-tune, largest step | at most 1 GHz/V | 1.11 GHz/V | 2.99 GHz/V | no mid-tune (2.18 GHz/V at 77.94 GHz) | midtune |
 | Output power at mid-tune | at least -3 dBm | 5.96 dBm | 6.80 dBm | no mid-tune (5.53 dBm at 77.94 GHz) | midtune |
