@@ -60,8 +60,8 @@ their reasons, in signoff/pending.
 All values are schematic. At fast_hot no band reaches 76.5 GHz, so that corner has no mid-tune point;
 the midtune bench prints no figure there and reports the nearest point, band 7 at Vtune = 0 V
 (77.94 GHz). The block benches (`ft`, `tank`, `tune_cv`, `bank`, `buffer`,
-`bias`) and their rows are described in doc/design.rst. The whole `signoff run` took 14.5 to 16.2 minutes on
-8 cores and 101 to 113 CPU-minutes in the three runs made so far; it ends SIGNOFF OPEN.
+`bias`) and their rows are described in doc/design.rst. The whole `signoff run` took 14.3 to 16.2 minutes on
+8 cores and 101 to 113 CPU-minutes in the runs made so far; it ends SIGNOFF OPEN.
 
 ![Frequency against Vtune for every band at the three corners](doc/sweep_bands.png)
 
