@@ -62,6 +62,13 @@ carried self-heating nodes. With trapezoidal integration at the default reltol, 
 A run that fails with trapezoidal integration is repeated once with gear integration and reltol 1e-4
 by the sweep and mid-tune benches.
 
+With the core and tune extracted, a whole CI run took 29 minutes, of which the startup bench's 19
+runs of 12 ns took 96 CPU-minutes. The startup run now stops at 9 ns and is measured from 7 to 9 ns.
+On the waveforms of that whole run, measuring 7 to 9 ns in place of 10 to 12 ns moved t90 by at most 0.03 ns and the output
+amplitude by at most 1%. The earlier window read a supply power 0.1 to 0.9 mW higher in every run and
+a period spread at most 0.001 points lower and up to 0.05 points higher, so the shorter run judges the
+clean-period and power rows no less strictly.
+
 Shorted emitter chokes do not stop the oscillator
 -------------------------------------------------
 
@@ -157,6 +164,27 @@ The point chosen keeps every band starting at every corner with a ratio of 1.24 
 (``tank``, extracted core and tune), meets the peak VCE and forward B-C rows, and spans 7.7% at tt
 (schematic ``sweep``). The start_ratio and tuning_coverage rows stay in signoff/pending with their
 best figures.
+
+Frequency against core current at fast_hot
+------------------------------------------
+
+The tank bench moves the resonance at code 4 by +0.33% for 10% more core current at fast_hot, against
+the project's 0.3% (0.27% at tt, 0.18% at slow_cold). The load's susceptance does not move. The core's
+own susceptance at its base falls by 1.2 mS of 56 mS, so the shift comes from the current-dependent
+part of the core's admittance and not from the load. Each attempt
+was run with the ``tank`` machinery (``explore`` configuration in build/, not committed) on copies of
+the extracted core with C1 and C_E edited, at fast_hot and slow_cold, with L_B left at 13.2 pH:
+
+1. C1 of 10 and 11 um in place of 9 um: 0.334% and 0.331% at fast_hot, no gain.
+2. C_E of 15 um in place of 13 um: 0.24% at fast_hot, but the code-7 start ratio at slow_cold fell
+   from 1.28 to 1.22.
+3. C1 of 10 um with C_E of 15 um: 0.25% at fast_hot, code-7 ratio 1.25 at slow_cold. A smaller C_E
+   (11 um) gave 0.38%.
+
+The shift follows C_E, and every C_E that meets it costs start-up margin at code 7 at slow_cold, which
+comes first in the plan's order. C_E stays at 13 um and current_shift stays in signoff/pending with
+its best figure of the chosen point. The attempts moved the frequency by up to 3 GHz without L_B
+re-centred, so their start ratios are indicative.
 
 Collector swing held above 0.1 V
 --------------------------------
