@@ -370,7 +370,8 @@ def draw_tune(layout):
     # varactor column beside the coupling cap, top aligned with it
     vx = snap(xg + couple["w"] + 0.6 + 3.35)
     vend = vx + span
-    vbus = (vend + 1.3, vend + 2.1)
+    vbus = (vend + 2.5, vend + 3.3)
+    tie = vbus[1] + 1.6
     column = snap(height - 7.11 * (var_count + 2))
     device_y = [snap(column + 3.33 + index * 7.11) for index in range(var_count + 2)]
     link = device_y[var_count]
@@ -387,8 +388,8 @@ def draw_tune(layout):
 
     # anode: the cap's bottom plate reaches the column on metal5, the bus runs down over
     # the varactors' inner ends and drops to each one on a short via stack
-        rect(sign, "metal5", xg + couple["w"], link - 0.785, vx + 0.9, link + 0.77)
-        rect(sign, "metal5", vx - 0.9, device_y[1] - 0.785, vx + 0.9, link + 0.77)
+        rect(sign, "metal5", xg + couple["w"], link - 1.26, vx + 0.6, link - 0.1)
+        rect(sign, "metal5", vx - 0.6, device_y[1] - 1.26, vx + 0.6, link - 0.1)
 
     # varactor column, dummies at both ends
         for index, oy in enumerate(device_y):
@@ -398,16 +399,16 @@ def draw_tune(layout):
             vias(sign, "metal1", vx - 0.975, oy - 1.26, vend + 0.975, oy - 1.02)
             if dummy:
                 vias(sign, "metal1", vx - 0.925, oy + 1.02, vend + 0.925, oy + 1.46)
-                rect(sign, "metal1", vend + 0.925, oy + 1.02, vend + 4.7, oy + 1.46)
-                place(sign, "ptap1", {"w": 1.0, "l": 1.0}, pya.Trans(um(vend + 3.7), um(oy + 0.74)))
-                stack(sign, "metal1", "metal3", vend + 3.78, oy + 0.82, vend + 4.62, oy + 1.66)
+                rect(sign, "metal1", vend + 0.925, oy + 1.02, tie + 1.0, oy + 1.46)
+                place(sign, "ptap1", {"w": 1.0, "l": 1.0}, pya.Trans(um(tie), um(oy + 0.74)))
+                stack(sign, "metal1", "metal3", tie + 0.08, oy + 0.82, tie + 0.92, oy + 1.66)
             else:
-                stack(sign, "metal2", "metal5", vx - 0.9, oy - 0.785, vx + 0.9, oy + 0.77)
+                stack(sign, "metal2", "metal5", vx - 0.6, oy - 1.26, vx + 0.6, oy - 0.1)
                 rect(sign, "metal1", vend + 0.925, oy + 1.02, vbus[1], oy + 1.46)
                 vias(sign, "metal1", vbus[0], oy + 1.02, vbus[1], oy + 1.46)
         rect(sign, "metal2", vbus[0], 0.0, vbus[1], device_y[var_count] + 1.46)
-        rect(sign, "metal3", vend + 3.9, device_y[0] + 0.82, vend + 4.5, device_y[-1] + 1.66)
-        rect(sign, "metal1", vend + 3.8, 0.0, vend + 4.6, device_y[0] + 0.82)
+        rect(sign, "metal3", tie + 0.2, device_y[0] + 0.82, tie + 0.8, device_y[-1] + 1.66)
+        rect(sign, "metal1", tie + 0.1, 0.0, tie + 0.9, device_y[0] + 0.82)
         stack(sign, "metal2", "metal4", vbus[0], 0.0, vbus[1], 1.0)
 
     # anode bias from a metal5 tab under the cap's corner, its far end down to vtunen
@@ -424,7 +425,7 @@ def draw_tune(layout):
         stack(sign, "metal2", "metal4", xb - 0.1, 1.6, xb + 0.6, 2.6)
 
     # ground, tuning lines and substrate ties
-    s.rect("metal1", -(vend + 4.6), 0.0, vend + 4.6, 1.0)
+    s.rect("metal1", -(tie + 0.9), 0.0, tie + 0.9, 1.0)
     for x in (3.0, 12.0 - 1.0):
         for sign in (-1, 1):
             place(sign, "ptap1", {"w": 1.0, "l": 1.0}, pya.Trans(um(x), 0))
