@@ -11,7 +11,7 @@ CORE = {
 }
 TUNE = {
     "varactor": {"Nx": 8, "count": 8},
-    "couple": {"w": 24.0, "l": 24.0},
+    "couple": {"w": 28.0, "l": 28.0},
     "anode_bias": {"w": 0.5, "l": 4.5},
     "unit_cap": {"w": 1.8, "l": 1.8},
     "unit_switch": {"w": 2.3, "l": 0.13, "ng": 2},
