@@ -379,11 +379,14 @@ def draw_tune(layout):
         rect(sign, "topmetal1", bus[0], real[0] - cl / 2 - 0.05, bus[1], real[-1] + cl / 2 + 0.05)
         rect(sign, "topmetal2", xg - 0.1, real[-1] - 1.0, xg + 2.1, couple_y + 2.0)
         vias(sign, "topmetal1", bus[0], real[-1] - 0.95, bus[1], real[-1] + 0.95)
+        # the pcell insets its top plate by a size-dependent amount, so the landings are drawn here
+        rect(sign, "topmetal1", xg + 0.03, couple_y + 0.03, xg + 2.03, couple_y + 2.0)
         vias(sign, "topmetal1", xg + 0.03, couple_y + 0.03, xg + 2.03, couple_y + 2.0)
 
     # coupling cap, base port pad
         place(sign, "cmim", couple, pya.Trans(um(xg), um(couple_y)))
         rect(sign, "topmetal2", xg + 0.03, height - 4.0, xg + 8.0, height)
+        rect(sign, "topmetal1", xg + 0.03, height - 4.0, xg + 8.0, couple_y + couple["l"] - 0.03)
         vias(sign, "topmetal1", xg + 0.03, height - 4.0, xg + 8.0, couple_y + couple["l"] - 0.03)
 
     # anode: the cap's bottom plate reaches the column on metal5, the bus runs down over
