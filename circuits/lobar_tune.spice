@@ -11,7 +11,7 @@ xvarp5 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarp6 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarp7 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarp8 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
-xcouplep basep anodep cap_cmim w=28u l=28u $ 7.3x the junctions, branch still falls 9.7%
+xcouplep anodep basep cap_cmim w=28u l=28u $ 7.3x the junctions, branch still falls 9.7%
 xbiasp anodep vtunen gnd rppd w=0.5u l=4.5u $ 2.5 kohm, q near 130 from this load and 2.5 ns anode settling after enable
 
 * varactors, n side
@@ -23,7 +23,7 @@ xvarn5 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarn6 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarn7 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
 xvarn8 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
-xcouplen basen anoden cap_cmim w=28u l=28u $ 7.3x the junctions, branch still falls 9.7%
+xcouplen anoden basen cap_cmim w=28u l=28u $ 7.3x the junctions, branch still falls 9.7%
 xbiasn anoden vtunen gnd rppd w=0.5u l=4.5u $ 2.5 kohm, q near 130 from this load and 2.5 ns anode settling after enable
 
 * band bit 0
