@@ -3,28 +3,24 @@
 + unit_side=1.8u unit_width={0.71e6*unit_side*unit_side}
 
 * varactors, p side
-xvarp1 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ 8 x nx=8 gives about 105 fF per side through the coupling cap, no self-heating in a junction with no current
-xvarp2 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
-xvarp3 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
-xvarp4 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
-xvarp5 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
-xvarp6 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
-xvarp7 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
-xvarp8 vtunep anodep anodep gnd npn13G2 Nx=8 selft=0 $ same as first
-xcouplep anodep basep cap_cmim w=28u l=28u $ 7.3x the junctions, branch still falls 9.7%
-xbiasp anodep vtunen gnd rppd w=0.5u l=4.5u $ 2.5 kohm, q near 130 from this load and 2.5 ns anode settling after enable
+xvarp1 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ 6 x nx=10 gives about 103 fF per side through the coupling cap on a shorter anode bus than 8 x nx=8, no self-heating in a junction with no current
+xvarp2 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ same as first
+xvarp3 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ same as first
+xvarp4 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ same as first
+xvarp5 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ same as first
+xvarp6 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ same as first
+xcouplep basep anodep cap_cmim w=30u l=30u $ 1.36 pF, 12x the junctions, so the divider keeps about 90% of their change
+xbiasp anodep vtunen gnd rppd w=0.5u l=4.5u $ 2.5 kohm, q near 130 from this load, anode time constant 3.8 ns with the 1.36 pF coupling cap
 
 * varactors, n side
-xvarn1 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ 8 x nx=8 gives about 105 fF per side through the coupling cap, no self-heating in a junction with no current
-xvarn2 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
-xvarn3 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
-xvarn4 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
-xvarn5 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
-xvarn6 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
-xvarn7 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
-xvarn8 vtunep anoden anoden gnd npn13G2 Nx=8 selft=0 $ same as first
-xcouplen anoden basen cap_cmim w=28u l=28u $ 7.3x the junctions, branch still falls 9.7%
-xbiasn anoden vtunen gnd rppd w=0.5u l=4.5u $ 2.5 kohm, q near 130 from this load and 2.5 ns anode settling after enable
+xvarn1 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ 6 x nx=10 gives about 103 fF per side through the coupling cap on a shorter anode bus than 8 x nx=8, no self-heating in a junction with no current
+xvarn2 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ same as first
+xvarn3 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ same as first
+xvarn4 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ same as first
+xvarn5 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ same as first
+xvarn6 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ same as first
+xcouplen basen anoden cap_cmim w=30u l=30u $ 1.36 pF, 12x the junctions, so the divider keeps about 90% of their change
+xbiasn anoden vtunen gnd rppd w=0.5u l=4.5u $ 2.5 kohm, q near 130 from this load, anode time constant 3.8 ns with the 1.36 pF coupling cap
 
 * band bit 0
 xcapb0c1p basep b0c1p cap_cmim w={unit_side} l={unit_side} $ 5.2 fF, 5.5 fF step per side for two units
@@ -113,10 +109,10 @@ xroff2 voff lev2 gnd rppd w=0.5u l=40u
 xmlev2 lev2 band2 gnd gnd sg13_lv_nmos w=1u l=0.13u
 
 * layout dummies, every terminal on gnd
-xvardp1 gnd gnd gnd gnd npn13G2 Nx=8 selft=0 $ dummy above the p varactor column
-xvardp2 gnd gnd gnd gnd npn13G2 Nx=8 selft=0 $ dummy below the p varactor column
-xvardn1 gnd gnd gnd gnd npn13G2 Nx=8 selft=0 $ dummy above the n varactor column
-xvardn2 gnd gnd gnd gnd npn13G2 Nx=8 selft=0 $ dummy below the n varactor column
+xvardp1 gnd gnd gnd gnd npn13G2 Nx=10 selft=0 $ dummy above the p varactor column
+xvardp2 gnd gnd gnd gnd npn13G2 Nx=10 selft=0 $ dummy below the p varactor column
+xvardn1 gnd gnd gnd gnd npn13G2 Nx=10 selft=0 $ dummy above the n varactor column
+xvardn2 gnd gnd gnd gnd npn13G2 Nx=10 selft=0 $ dummy below the n varactor column
 xcapd1p gnd gnd cap_cmim w=1.8u l=1.8u $ dummy unit above the bank
 xcapd1n gnd gnd cap_cmim w=1.8u l=1.8u $ dummy unit above the bank
 xswd1 gnd gnd gnd gnd sg13_lv_nmos w=2.3u l=0.13u ng=2 $ dummy unit above the bank

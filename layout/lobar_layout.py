@@ -10,8 +10,8 @@ CORE = {
     "re": {"w": 4.0, "l": 40.0},
 }
 TUNE = {
-    "varactor": {"Nx": 8, "count": 8},
-    "couple": {"w": 28.0, "l": 28.0},
+    "varactor": {"Nx": 10, "count": 6},
+    "couple": {"w": 30.0, "l": 30.0},
     "anode_bias": {"w": 0.5, "l": 4.5},
     "unit_cap": {"w": 1.8, "l": 1.8},
     "unit_switch": {"w": 2.3, "l": 0.13, "ng": 2},
@@ -367,13 +367,11 @@ def draw_tune(layout):
     couple_y = snap(rows[-1] + 2.6)
     height = couple_y + couple["l"] + 0.6
     bus = (xg - 0.05, xg + cw + 0.05)
-    # The cap stands 1.2 um out from the unit column, to leave room on its inner side for the
-    # TopMetal1 islands that take the base down to the bottom plate.
-    xc = xg + 1.2
-    island = (1.0, xc - 1.61)
     # varactor column beside the coupling cap, top aligned with it
-    vx = snap(xc + couple["w"] + 0.6 + 3.35)
+    vx = snap(xg + couple["w"] + 0.6 + 3.35)
     vend = vx + span
+    # The tuning line keeps 1.5 um from the ends of the anode bars, because its side coupling
+    # to them sits in parallel with the junctions and does not tune.
     vbus = (vend + 2.5, vend + 3.3)
     tie = vbus[1] + 1.6
     column = snap(height - 7.11 * (var_count + 2))
@@ -381,25 +379,21 @@ def draw_tune(layout):
     link = device_y[var_count]
     for sign in (-1, 1):
         rect(sign, "topmetal1", bus[0], real[0] - cl / 2 - 0.05, bus[1], real[-1] + cl / 2 + 0.05)
+        rect(sign, "topmetal2", xg - 0.1, real[-1] - 1.0, xg + 2.1, couple_y + 2.0)
         vias(sign, "topmetal1", bus[0], real[-1] - 0.95, bus[1], real[-1] + 0.95)
+        # the pcell insets its top plate by a size-dependent amount, so the landings are drawn here
+        rect(sign, "topmetal1", xg + 0.03, couple_y + 0.03, xg + 2.03, couple_y + 2.0)
+        vias(sign, "topmetal1", xg + 0.03, couple_y + 0.03, xg + 2.03, couple_y + 2.0)
 
-    # coupling cap, bottom plate on the base
-        place(sign, "cmim", couple, pya.Trans(um(xc), um(couple_y)))
-        low = (couple_y + 0.3, couple_y + 2.5)
-        high = (couple_y + couple["l"] - 2.5, couple_y + couple["l"] - 0.3)
-        for y1, y2 in (low, high):
-            rect(sign, "metal5", island[0], y1, xc, y2)
-            rect(sign, "topmetal1", island[0], y1, island[1], y2)
-            vias(sign, "metal5", island[0], y1, island[1], y2)
-            vias(sign, "topmetal1", island[0], y1, island[1], y2)
-        rect(sign, "topmetal2", island[0], real[-1] - 1.0, xg + 2.1, low[1])
-        rect(sign, "topmetal2", island[0], height - 4.0, xg + 8.0, height)
+    # coupling cap, base port pad
+        place(sign, "cmim", couple, pya.Trans(um(xg), um(couple_y)))
+        rect(sign, "topmetal2", xg + 0.03, height - 4.0, xg + 8.0, height)
+        rect(sign, "topmetal1", xg + 0.03, height - 4.0, xg + 8.0, couple_y + couple["l"] - 0.03)
+        vias(sign, "topmetal1", xg + 0.03, height - 4.0, xg + 8.0, couple_y + couple["l"] - 0.03)
 
-    # anode: a TopMetal1 tab from the top plate drops onto the metal5 bus, which runs down
-    # over the varactors' inner ends and reaches each one on a short via stack
-        rect(sign, "topmetal1", xc + couple["w"] - 1.0, link - 1.55, vx + 0.7, link + 0.25)
-        rect(sign, "metal5", vx - 0.7, link - 1.45, vx + 0.7, link + 0.15)
-        vias(sign, "metal5", vx - 0.7, link - 1.45, vx + 0.7, link + 0.15)
+    # anode: the cap's bottom plate reaches the column on metal5, the bus runs down over
+    # the varactors' inner ends and drops to each one on a short via stack
+        rect(sign, "metal5", xg + couple["w"], link - 1.26, vx + 0.6, link - 0.1)
         rect(sign, "metal5", vx - 0.6, device_y[1] - 1.26, vx + 0.6, link - 0.1)
 
     # varactor column, dummies at both ends
@@ -422,12 +416,10 @@ def draw_tune(layout):
         rect(sign, "metal1", tie + 0.1, 0.0, tie + 0.9, device_y[0] + 0.82)
         stack(sign, "metal2", "metal4", vbus[0], 0.0, vbus[1], 1.0)
 
-    # anode bias from a TopMetal1 tab off the cap's corner, its far end down to vtunen
-        xb = xc + couple["w"] - 1.6
-        tab = couple_y - 2.2
-        rect(sign, "topmetal1", xb - 0.5, tab, xb + 1.3, couple_y + 1.0)
-        rect(sign, "metal5", xb - 0.5, tab, xb + 1.3, couple_y - 0.85)
-        vias(sign, "metal5", xb - 0.5, tab, xb + 1.3, couple_y - 0.85)
+    # anode bias from a metal5 tab under the cap's corner, its far end down to vtunen
+        xb = xg + couple["w"] - 1.6
+        tab = couple_y - 2.0
+        rect(sign, "metal5", xb - 0.2, tab, xb + 0.9, couple_y)
         stack(sign, "metal1", "metal5", xb - 0.2, tab, xb + 0.9, tab + 1.2)
         bias_l = TUNE["anode_bias"]["l"]
         yb = snap(tab - 0.9 - bias_l)
