@@ -27,7 +27,7 @@ Blocks
        (rsil 4 um x 40 um); drawn
    * - lobar_tune
      - circuits/lobar_tune.spice
-     - 8 npn13G2 Nx=8 B-C varactors per side behind an 868 fF coupling capacitor, 2.5 kohm anode
+     - 6 npn13G2 Nx=10 B-C varactors per side behind a 1.36 pF coupling capacitor, 2.5 kohm anode
        bias; 14 equal bank units per side (5.2 fF cap_cmim on each side of a 2.3 um sg13_lv_nmos)
    * - lobar_bias
      - circuits/lobar_bias.spice
@@ -125,10 +125,11 @@ VCE allows.
 Tuning
 ------
 
-Each varactor is a B-C junction of npn13G2 Nx=8 with its emitter tied to its base. The cathodes sit on
-VTUNEP and the anodes are biased from VTUNEN through 2.5 kohm of rppd, so every junction is reverse
-biased by exactly Vtune. On the extracted tune the branch is 112 fF per side at 0 V and falls by
-8.6% at 1.8 V at tt, 7.7% at slow_cold and 10.8% at fast_hot (``tune_cv``; 9.8% at tt on the schematic). The bank has 2, 4 and 8 equal units for BAND0, BAND1 and BAND2. Each unit is a 5.2 fF
+Each side has six varactors behind a 30 um cap_cmim, each a B-C junction of npn13G2 Nx=10 with its
+emitter tied to its base. The cathodes sit on VTUNEP and the anodes are biased from VTUNEN through
+2.5 kohm of rppd, so every junction is reverse biased by exactly Vtune. On the extracted tune the
+branch is 110 fF per side at 0 V and falls by 9.2% at 1.8 V at tt, 8.2% at slow_cold and 11.6% at
+fast_hot (``tune_cv``; 10.2% at tt on the schematic). The bank has 2, 4 and 8 equal units for BAND0, BAND1 and BAND2. Each unit is a 5.2 fF
 cap_cmim on either side of a 2.3 um sg13_lv_nmos in two fingers, with rhigh pull resistors from its
 switch nodes to a level node of its bit. The subcircuit parameters unit_side and unit_width set the unit,
 and the width follows the cap area, so Q_on and the on/off ratio hold while the step moves. An off bit's

@@ -174,10 +174,78 @@ anode, against 8 fF estimated for the base. The anode wiring sits between the co
 the junctions and dilutes the varactor's change. The tune was redrawn with the varactor column
 beside the coupling capacitor and the base bus on TopMetal1 over the unit capacitors only, which gave
 14.9 fF on the base and 42.5 fF on the anode (``signoff extract signoff/lobar_tune.toml lobar_tune``).
-Most of the anode capacitance is the npn13G2 cell's own metal and the coupling capacitor's bottom
-plate. The tune's own row (``tune_change``, at least 6% of the base capacitance from Vtune 0 V to
-VCC) is met at fast_hot only after extraction and is listed as open. With the extracted core and
-tune, L_B fell from 16 to 13.2 pH to keep the band plan in place.
+With the extracted core and tune, L_B fell from 16 to 13.2 pH to keep the band plan in place.
+
+Most of the anode capacitance belongs to the varactor cell. A lone npn13G2 Nx=8 with its emitter
+tied to its base, extracted the same way (``signoff extract`` on a one-cell layout), carries 2.3 fF
+to ground and 1.3 fF to its collector, against 10.2 fF of B-C junction that tunes and 4.7 fF of B-C
+overlap that does not. The coupling capacitor's bottom plate adds about 7 fF. With every wiring
+capacitance on the anodes deleted from the extracted netlist, the cv deck (benches/tune_ac.sp, run
+by ngspice on the edited copy) still gave only 5.96% at slow_cold and 6.60% at tt, so the 6% row
+cannot be met by wiring alone.
+
+Four drawings were tried. Each passed DRC and LVS in ``signoff run signoff/lobar_tune.toml``, which
+also gives ``tune_change`` and C0, the base capacitance per side at Vtune = 0 V. The varactor change,
+the whole side's capacitance at mid-tune and its Q come from
+``signoff sim signoff/lobar.toml tune_cv --corner slow_cold --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - tune_change, tt / slow_cold / fast_hot
+     - varactor_change, slow_cold
+     - C0 at tt
+     - side at mid-tune, slow_cold
+     - Q at mid-tune, slow_cold
+   * - first: 8 x Nx=8, 24 um cap
+     - 5.10 / 4.67 / 6.14%
+     - 7.68%
+     - 180.7 fF
+     - 183.3 fF
+     - 34.4
+   * - 1: tuning line 1.5 um clear of the anode bars, narrower anode bus
+     - 5.17 / 4.74 / 6.23%
+     - 7.80%
+     - 179.0 fF
+     - 181.5 fF
+     - 34.1
+   * - 2: as 1 with a 28 um cap
+     - 5.35 / 4.89 / 6.46%
+     - 8.05%
+     - 186.7 fF
+     - 188.8 fF
+     - 33.0
+   * - 3: as 2 with the bottom plate on the base node
+     - 5.31 / 4.85 / 6.40%
+     - 8.05%
+     - 189.9 fF
+     - 192.0 fF
+     - 33.5
+   * - 4: as 1 with 6 x Nx=10 and a 30 um cap
+     - 5.38 / 4.92 / 6.50%
+     - 8.21%
+     - 181.5 fF
+     - 183.4 fF
+     - 32.6
+
+Moving the tuning line cut the anode's coupling to it from 13.9 to 12.0 fF. A larger coupling
+capacitor keeps more of the junctions' change, but the base capacitance grows with it. Turning the
+capacitor over put 7.3 fF more on the base node, where it dilutes the change as much as it did on the
+anode, so the bottom plate stays on the anode. Drawing 4 is kept. It holds the first drawing's base
+capacitance with fewer, larger varactors on a shorter anode bus (within 0.3% at mid-tune, so L_B
+needs no change), and its capacitor lifts ``varactor_change`` above 8% at every corner. The anode
+time constant through the 2.5 kohm bias resistor grows from about 2.6 to 3.8 ns by estimate. A
+1.5 kohm resistor would hold it, but lowered the side's Q at mid-tune by a further 8% at tt (cv deck
+on an edited copy of the extracted netlist).
+
+Count, Nx and capacitor size were also swept on extracted netlists (``signoff extract`` and the cv
+deck at tt and slow_cold). Within 5% of the first drawing's base capacitance, slow_cold stayed
+between 4.84% and 4.96%, and 5.10% needed 12% more base capacitance. Tying the emitters to VTUNEP
+adds the B-E junction, which tunes with little fixed overlap, and gave 6.50% at slow_cold on the
+netlist of drawing 2, with 53% more base capacitance. It was not kept, because the B-E path's
+resistance took the side's Q at mid-tune at tt from 37.8 to 12.4, and the reverse B-E voltage at
+Vtune = VCC exceeds the model's 1.6 V limit. ``tune_change`` stays open at tt and slow_cold.
 
 Start-up past 5 ns at slow_cold after the bias revision
 -------------------------------------------------------
