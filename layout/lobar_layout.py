@@ -10,8 +10,8 @@ CORE = {
     "re": {"w": 4.0, "l": 40.0},
 }
 TUNE = {
-    "varactor": {"Nx": 8, "count": 8},
-    "couple": {"w": 24.0, "l": 24.0},
+    "varactor": {"Nx": 10, "count": 6},
+    "couple": {"w": 30.0, "l": 30.0},
     "anode_bias": {"w": 0.5, "l": 4.5},
     "unit_cap": {"w": 1.8, "l": 1.8},
     "unit_switch": {"w": 2.3, "l": 0.13, "ng": 2},
@@ -370,7 +370,10 @@ def draw_tune(layout):
     # varactor column beside the coupling cap, top aligned with it
     vx = snap(xg + couple["w"] + 0.6 + 3.35)
     vend = vx + span
-    vbus = (vend + 1.3, vend + 2.1)
+    # The tuning line keeps 1.5 um from the ends of the anode bars, because its side coupling
+    # to them sits in parallel with the junctions and does not tune.
+    vbus = (vend + 2.5, vend + 3.3)
+    tie = vbus[1] + 1.6
     column = snap(height - 7.11 * (var_count + 2))
     device_y = [snap(column + 3.33 + index * 7.11) for index in range(var_count + 2)]
     link = device_y[var_count]
@@ -378,17 +381,20 @@ def draw_tune(layout):
         rect(sign, "topmetal1", bus[0], real[0] - cl / 2 - 0.05, bus[1], real[-1] + cl / 2 + 0.05)
         rect(sign, "topmetal2", xg - 0.1, real[-1] - 1.0, xg + 2.1, couple_y + 2.0)
         vias(sign, "topmetal1", bus[0], real[-1] - 0.95, bus[1], real[-1] + 0.95)
+        # the pcell insets its top plate by a size-dependent amount, so the landings are drawn here
+        rect(sign, "topmetal1", xg + 0.03, couple_y + 0.03, xg + 2.03, couple_y + 2.0)
         vias(sign, "topmetal1", xg + 0.03, couple_y + 0.03, xg + 2.03, couple_y + 2.0)
 
     # coupling cap, base port pad
         place(sign, "cmim", couple, pya.Trans(um(xg), um(couple_y)))
         rect(sign, "topmetal2", xg + 0.03, height - 4.0, xg + 8.0, height)
+        rect(sign, "topmetal1", xg + 0.03, height - 4.0, xg + 8.0, couple_y + couple["l"] - 0.03)
         vias(sign, "topmetal1", xg + 0.03, height - 4.0, xg + 8.0, couple_y + couple["l"] - 0.03)
 
     # anode: the cap's bottom plate reaches the column on metal5, the bus runs down over
     # the varactors' inner ends and drops to each one on a short via stack
-        rect(sign, "metal5", xg + couple["w"], link - 0.785, vx + 0.9, link + 0.77)
-        rect(sign, "metal5", vx - 0.9, device_y[1] - 0.785, vx + 0.9, link + 0.77)
+        rect(sign, "metal5", xg + couple["w"], link - 1.26, vx + 0.6, link - 0.1)
+        rect(sign, "metal5", vx - 0.6, device_y[1] - 1.26, vx + 0.6, link - 0.1)
 
     # varactor column, dummies at both ends
         for index, oy in enumerate(device_y):
@@ -398,16 +404,16 @@ def draw_tune(layout):
             vias(sign, "metal1", vx - 0.975, oy - 1.26, vend + 0.975, oy - 1.02)
             if dummy:
                 vias(sign, "metal1", vx - 0.925, oy + 1.02, vend + 0.925, oy + 1.46)
-                rect(sign, "metal1", vend + 0.925, oy + 1.02, vend + 4.7, oy + 1.46)
-                place(sign, "ptap1", {"w": 1.0, "l": 1.0}, pya.Trans(um(vend + 3.7), um(oy + 0.74)))
-                stack(sign, "metal1", "metal3", vend + 3.78, oy + 0.82, vend + 4.62, oy + 1.66)
+                rect(sign, "metal1", vend + 0.925, oy + 1.02, tie + 1.0, oy + 1.46)
+                place(sign, "ptap1", {"w": 1.0, "l": 1.0}, pya.Trans(um(tie), um(oy + 0.74)))
+                stack(sign, "metal1", "metal3", tie + 0.08, oy + 0.82, tie + 0.92, oy + 1.66)
             else:
-                stack(sign, "metal2", "metal5", vx - 0.9, oy - 0.785, vx + 0.9, oy + 0.77)
+                stack(sign, "metal2", "metal5", vx - 0.6, oy - 1.26, vx + 0.6, oy - 0.1)
                 rect(sign, "metal1", vend + 0.925, oy + 1.02, vbus[1], oy + 1.46)
                 vias(sign, "metal1", vbus[0], oy + 1.02, vbus[1], oy + 1.46)
         rect(sign, "metal2", vbus[0], 0.0, vbus[1], device_y[var_count] + 1.46)
-        rect(sign, "metal3", vend + 3.9, device_y[0] + 0.82, vend + 4.5, device_y[-1] + 1.66)
-        rect(sign, "metal1", vend + 3.8, 0.0, vend + 4.6, device_y[0] + 0.82)
+        rect(sign, "metal3", tie + 0.2, device_y[0] + 0.82, tie + 0.8, device_y[-1] + 1.66)
+        rect(sign, "metal1", tie + 0.1, 0.0, tie + 0.9, device_y[0] + 0.82)
         stack(sign, "metal2", "metal4", vbus[0], 0.0, vbus[1], 1.0)
 
     # anode bias from a metal5 tab under the cap's corner, its far end down to vtunen
@@ -424,7 +430,7 @@ def draw_tune(layout):
         stack(sign, "metal2", "metal4", xb - 0.1, 1.6, xb + 0.6, 2.6)
 
     # ground, tuning lines and substrate ties
-    s.rect("metal1", -(vend + 4.6), 0.0, vend + 4.6, 1.0)
+    s.rect("metal1", -(tie + 0.9), 0.0, tie + 0.9, 1.0)
     for x in (3.0, 12.0 - 1.0):
         for sign in (-1, 1):
             place(sign, "ptap1", {"w": 1.0, "l": 1.0}, pya.Trans(um(x), 0))
