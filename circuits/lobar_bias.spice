@@ -14,7 +14,9 @@ xqref iref vbb eref gnd npn13G2 Nx=1 ; 0.5 ma from iref, its vbe and rref set vb
 xrref eref gnd gnd rsil w=0.5u l=88.3u ; about 1.26 kohm, sets vbb near 1.45 v and 7 ma per core side at code 0, tt
 * the follower gate sits a vbe below iref, so the pin settles 0.1 to 0.2 v above
 * vbb and qref keeps its b-c junction reverse biased
-xqls vccsw iref gls gnd npn13G2 Nx=1 ; level shift
+* xqls and xqkick take their collectors from vcc. on vccsw the iref pin rose
+* 0.7 to 0.9 v above the header's output during start-up and hard-saturated both.
+xqls vcc iref gls gnd npn13G2 Nx=1 ; level shift
 xrls gls gnd gnd rhigh w=0.5u l=12u ; about 30k, 25 ua in the shift follower
 xmfb sinkb gls vbb vbb sg13_lv_pmos w=20u l=0.13u ng=4 ; shunt follower on vbb, narrow for a larger vsg that keeps iref low
 xqsb sinkb sinkb gnd gnd npn13G2 Nx=1 ; lifts the follower drain
@@ -22,7 +24,7 @@ xmup vbb pg vccsw vccsw sg13_lv_pmos w=45u l=0.5u ng=9 ; 0.42 ma, about three ti
 * while vbb is low the iref pin rises and this follower charges the tank's
 * base nodes with beta times iref. once qref takes the current the pin falls
 * to about 0.15 v above vbb and the follower is off.
-xqkick vccsw iref vbb gnd npn13G2 Nx=1 selft=0 ; startup, no self-heating in a device that idles at zero current
+xqkick vcc iref vbb gnd npn13G2 Nx=1 selft=0 ; startup, no self-heating in a device that idles at zero current
 xciref iref gnd cap_cmim w=8.16u l=8.16u ; 100 ff, dominant pole of the vbb loop (-8 deg without it, 53 deg with it), 200 ff kept iref high for longer after the kick
 
 * derived current
@@ -70,7 +72,7 @@ xmln2 dln2 nleg gnd gnd sg13_lv_nmos w=144u l=0.13u ng=72 ; as xmlp2
 xsln2 ilegn band2 dln2 gnd sg13_lv_nmos w=112u l=0.13u ng=56 ; as xslp2
 
 * disable pull-downs
-xmsi iref enb gnd gnd sg13_hv_nmos w=4u l=0.45u ; takes the 0.5 ma reference at 0.42 v
+xmsi iref enb gnd gnd sg13_hv_nmos w=16u l=0.45u ; holds iref below 0.15 v, with 4 um it floated to 0.97 v at ss, 125 c
 xmsb vbb enb gnd gnd sg13_hv_nmos w=2u l=0.45u ; core off below 1 na
 xmsg vgb enb gnd gnd sg13_hv_nmos w=1u l=0.45u ; only leakage to hold
 xmsc vcas enb gnd gnd sg13_hv_nmos w=2u l=0.45u ; discharges the cascode bases

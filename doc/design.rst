@@ -236,13 +236,16 @@ shunt follower holds VBB. An npn follower shifts the IREF pin down by a VBE befo
 so the pin settles 0.10 to 0.15 V above VBB and the reference keeps its B-C junction reverse biased.
 100 fF on IREF is the VBB loop's dominant pole. A 0.42 mA PMOS pull-up supplies the core's base
 current while it oscillates. While VBB is low the IREF pin rises and an npn follower from the pin
-charges the base nodes. A 0.4 mA copy of the reference feeds a PMOS mirror that sets VGB (through a
-diode-connected NMOS) and VCAS (a VBE above about 0.56 V at tt, with its own start-up follower and a
-96 fF pole on its reference). EN drives an sg13_hv_nmos inverter with an rhigh load. Its output switches
-an sg13_hv_pmos header for the mirror and the hv NMOS pull-downs on every bias node, so no lv gate sees
-the full rail. When the header turns on, its edge couples through 24 fF into a small NMOS that pulls
-the PMOS mirror gates down for about 1.5 ns, so VBB, VGB and VCAS charge at several times their
-static currents. The pulse draws no static current.
+charges the base nodes. The level-shift and start-up followers take their collectors from VCC,
+because the switched supply rises late and droops under the start-up pulse. While EN is low a 16 um
+hv NMOS holds the IREF pin below 0.15 V, so neither follower is forward biased. A 0.4 mA copy of
+the reference feeds a PMOS mirror that sets VGB (through a diode-connected NMOS) and VCAS (a VBE
+above about 0.56 V at tt, with its own start-up follower and a 96 fF pole on its reference). EN
+drives an sg13_hv_nmos inverter with an rhigh load. Its output switches an sg13_hv_pmos header for
+the mirror and the hv NMOS pull-downs on every bias node, so no lv gate sees the full rail. When the
+header turns on, its edge couples through 24 fF into a small NMOS that pulls the PMOS mirror gates
+down for about 1.5 ns, so VBB, VGB and VCAS charge at several times their static currents. The
+pulse draws no static current.
 
 A 0.1 mA copy feeds an NMOS diode that mirrors into three legs per side of one, two and four units,
 each behind a series NMOS gated by its band pin. The legs sink current at the node between each

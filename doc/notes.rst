@@ -194,15 +194,34 @@ and 2.31 ns at tt (``startup`` on the schematic core, before extraction). VBB it
 in 3.1 ns at slow_cold (``bias``, stretch row ``bias_settle``), because the IREF pin stays near
 2.3 V after the kick until the reference discharges it.
 
-Open: start-up deck stops at its initial point at ss, 125 C and 1.71 V
-----------------------------------------------------------------------
+Start-up deck stopped on the IREF level-shift follower
+------------------------------------------------------
 
-At the crossing ``slow_hot`` (``make crossings``) the startup deck stops with "timestep too small" at
-the initial time point on xqls, the npn follower that shifts IREF for the VBB loop, and the gear
-repeat stops at the same point. While EN is low, IREF is held at about 0.4 V by its pull-down and the
-switched supply that feeds xqls and the start-up follower xqkick sits near 0 V, so both devices start
-with their B-C junctions forward biased. Self-heating off on every small bias HBT, a shunt resistance
-on every node, a larger gmin, a longer Newton limit, node sets and an rppd in place of the follower's
-rhigh load were each tried on a copy of the deck and each stopped at the same point. Taking the
-follower's collector from VCC moved the failure to xqkick. The same follower stops the run 1.65 ns after EN, during start-up, at the crossing
-``fast_slow_passives`` (ff transistors, wcs passives, 27 C, 1.8 V). The fix is not found yet.
+At the crossing ``slow_hot`` (ss, 125 C, 1.71 V, wcs passives) the startup deck stopped with
+"timestep too small" at its initial point on xqls, the npn follower that shifts IREF for the VBB loop.
+At ``fast_slow_passives`` (ff transistors, wcs passives, 27 C, 1.8 V) it stopped on the same device
+1.65 ns after EN. Simulator options did not help, because the circuit itself had no defined state.
+
+While EN is low the IREF pin must sink the whole 0.5 mA reference. The 4 um hv NMOS pull-down took
+only 0.39 mA at ss, 125 C and 1.71 V, so the pin floated to 0.97 V (0.74 V at ff, 125 C, 1.71 V and
+0.50 V at fast_hot). The rest of the reference flowed through the forward-biased B-E and B-C
+junctions of xqls and xqkick into the grounded switched supply, and both followers started in hard
+saturation. This is also why a collector from VCC on xqls alone moved the failure to xqkick. During
+start-up the kick carries the IREF pin to a VBE above VBB, which is above the switched supply while
+the header is still turning on and while the start-up pulse loads it. With the followers' collectors
+on the switched supply the pin peaked 0.90 V above it at slow_cold and 0.73 V at fast_slow_passives.
+
+The pull-down is now 16 um wide and holds the pin at 0.05 to 0.13 V at the three corners and at the
+crossings, and xqls and xqkick take their collectors from VCC. The peak forward B-C voltage of xqls
+during start-up fell to 0.67 V at slow_cold and 0.52 V at fast_slow_passives. These figures come from
+ngspice operating points of the whole circuit with EN low and from transients with the startup
+bench's stimulus, on the extracted core and tune.
+
+Every crossing now runs to the end (``signoff sim runs/crossings.toml startup``, recorded in
+runs/crossings/startup.txt). fast_slow_passives starts in 1.68 ns and the other crossings within
+3.16 ns, but slow_hot takes 6.54 ns at -7.1 dBm, because VBB has no headroom there. With EN
+high, VBB reaches 1.64 V, above the 1.62 V switched supply, and the reference still takes only
+0.49 mA, so the loop rails with the IREF pin at 2.38 V. At the signed-off corners start-up takes
+2.14 ns at tt, 3.26 ns at slow_cold and 1.78 ns at fast_hot (band 4), and at most 3.46 ns at codes 0
+and 7 (``startup``). VBB settles in 1.89, 3.13 and 0.97 ns (``bias``), and the VBB loop keeps 53.9
+to 56.2 degrees of phase margin (``loopgain``).
