@@ -122,7 +122,8 @@ whole set with ``make signoff``.
      - risks start-up at code 7
      - Units resized with rhigh pull resistors and an off-state level. The legs are set at
        slow_cold, where Q_on is lowest.
-     - ``bank`` at three corners (``bank_qon``, ``bank_ratio`` at tt)
+     - ``bank`` at three corners on the schematic (``bank_qon``, ``bank_ratio`` at tt); these
+       rows stand in signoff/pending after extraction
    * - T4
      - Code-weighted current through an unswitched R_E moves V_E, which breaks VCE or the B-C
        junction at some code.
@@ -135,7 +136,7 @@ whole set with ``make signoff``.
      - A 1.0 V off-state level plus the drain swing puts 1.22 to 1.25 V across an lv gate at -40 C.
      - minor (reliability)
      - voff is a VBE-referred shunt level near 0.85 V at 27 C and 0.96 V at -40 C.
-     - ``bank`` at every corner (``bank_vdg``); ``bias`` (``bias_off_level``)
+     - ``bank`` at every corner on the schematic (``bank_vdg``); ``bias`` (``bias_off_level``)
 
 Repairs from the first build's runs
 -----------------------------------
@@ -169,7 +170,7 @@ Repairs from the first build's runs
    * - B5
      - The off bank units sat at 0 V and their junctions conducted on the negative swing peaks.
      - Off units are held at voff, and the units were resized.
-     - ``bank`` (``bank_qon``, ``bank_ratio``, ``bank_vdg``)
+     - ``bank`` on the schematic (``bank_qon``, ``bank_ratio``, ``bank_vdg``)
    * - B6
      - The bands spanned 5% at tt.
      - The span at tt is 7.7% on the schematic and 4.3% with the extracted core and tune. The aim
@@ -194,7 +195,8 @@ Repairs from the first build's runs
    * - B10
      - The bias reference HBT ran in soft saturation.
      - An npn level shift between IREF and the shunt PMOS gate. qref now has 0.10 to 0.14 V of
-       reverse B-C bias. The cascode reference qc is still forward biased (Design notes).
+       reverse B-C bias. The cascode reference qc is still forward biased, because the same shift on its
+       follower costs VCAS headroom at slow_cold (Design notes); listed in signoff/pending.
      - ``bias`` (``bias_qref_reverse``)
    * - B11
      - ``make run`` and ``.ci/run`` needed Python packages installed by hand.

@@ -92,7 +92,36 @@ was placed on IREF as its dominant pole (``loopgain``, 64 to 67 degrees).
 The cascode reference qc has the same fault and keeps it. A shift that lifts its collector to VCAS
 leaves the PMOS source that feeds it no headroom under the switched supply at slow_cold, where VCAS is
 1.58 V. A divider shift cut the forward bias to 0.1 to 0.25 V but dropped the VCAS loop gain below 1
-at slow_cold. qc stays forward biased by 0.35 to 0.50 V (``bias``), which is listed as open.
+at slow_cold. An npn level shift of about 12 uA between ycas and the gate of the follower xmfc, as on
+VBB, was then tried with five follower sizes (operating points of the whole circuit at the three
+corners, not committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - xmfc
+     - qc forward B-C, slow_cold / tt / fast_hot
+     - VCAS at slow_cold
+   * - 4u/0.2
+     - 0.04 / 0.11 / 0.18 V
+     - 1.464 V
+   * - 8u/0.2, ng=2
+     - -0.05 / -0.02 / 0.02 V
+     - 1.411 V
+   * - 4u/0.5
+     - 0.13 / 0.34 / 0.54 V
+     - 1.506 V
+   * - 2u/0.2
+     - 0.13 / 0.30 / 0.42 V
+     - 1.507 V
+   * - 10u/0.13, ng=2
+     - -0.09 / -0.11 / -0.11 V
+     - 1.383 V
+
+Every variant lowers VCAS at slow_cold by 74 to 197 mV from 1.580 V, because xmco, the PMOS on the
+switched supply that feeds qc, runs out of headroom and qc's current falls from 189 uA to 138 to
+170 uA. The sizes that keep VCAS highest leave fast_hot further forward biased than now. qc stays
+forward biased by 0.35 to 0.50 V (``bias``), which is listed as open.
 
 Tank swing spread across the band codes
 ---------------------------------------
@@ -321,3 +350,14 @@ high, VBB reaches 1.64 V, above the 1.62 V switched supply, and the reference st
 2.14 ns at tt, 3.26 ns at slow_cold and 1.78 ns at fast_hot (band 4), and at most 3.46 ns at codes 0
 and 7 (``startup``). VBB settles in 1.89, 3.13 and 0.97 ns (``bias``), and the VBB loop keeps 53.9
 to 56.2 degrees of phase margin (``loopgain``).
+
+The headroom at slow_hot comes from the bias design itself. VBB is a VBE above IREF times R_ref, and
+the core drops a VBE of its own, so the core's emitter sits near IREF times R_ref. R_ref and R_E are
+both rsil, which holds the core current, but rsil moves by 14% over the kit's resistor corners and by
+3100 ppm/K (the kit's resistor models), so at 125 C with wcs resistors V_E is about 1.5 times its
+value at tt, and VBB follows it above the switched supply at 1.71 V. At the other end V_E is lowest at
+-40 C with bcs resistors, which is where the peak VCE is highest (0.30 to 0.40 V of V_E and 1.75 V
+of peak VCE in the sweep at ff, -40 C, 1.89 V). An rppd R_ref and R_E (170 ppm/K) would hold V_E
+within about 10%, but would lower V_E at fast_hot, where the peak VCE of 1.57 V is already close to
+1.6 V. The slow_hot start-up stays listed in signoff/pending. Holding both ends needs the swing, not
+V_E, to fall at the extremes, which is amplitude control of the core current.
