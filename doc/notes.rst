@@ -294,7 +294,12 @@ capacitance with fewer, larger varactors on a shorter anode bus (within 0.3% at 
 needs no change), and its capacitor lifts ``varactor_change`` above 8% at every corner. The anode
 time constant through the 2.5 kohm bias resistor grows from about 2.6 to 3.8 ns by estimate. A
 1.5 kohm resistor would hold it, but lowered the side's Q at mid-tune by a further 8% at tt (cv deck
-on an edited copy of the extracted netlist).
+on an edited copy of the extracted netlist). The longer time constant shows in start-up, because the
+step of the base nodes at enable reaches the anodes through the coupling capacitors and decays
+through the bias resistors. At slow_cold the startup bench went from 3.26 to 3.82 ns at band 4 and
+from 3.46 to 3.83 ns at code 7, and the period spread measured from 7 to 9 ns rose from 0.17% to 0.33%
+at code 7, with the frequency still settling. Both stay inside their rows (5 ns and 1%), and the
+2.5 kohm resistor is kept for the varactor Q, which the start-up margin at code 7 needs.
 
 Count, Nx and capacitor size were also swept on extracted netlists (``signoff extract`` and the cv
 deck at tt and slow_cold). Within 5% of the first drawing's base capacitance, slow_cold stayed
