@@ -288,7 +288,7 @@ the cascode below the VCE limit.
 Layout
 ------
 
-lobar_core (92 um x 45 um) and lobar_tune (98 um x 96 um) are drawn by layout/lobar_layout.py with the
+lobar_core (92 um x 45 um) and lobar_tune (120 um x 102 um) are drawn by layout/lobar_layout.py with the
 kit's PCells (``make layout`` writes build/gds). Each half mirrors the other about the differential
 axis. The varactors and the bank units are equal cells with dummies at the ends of each column, and
 the dummies appear in the schematic with every terminal on ground. The inductor ports are on TopMetal2
@@ -298,9 +298,9 @@ signoff/lobar.toml both cells are simulated from their capacitance-only extracti
 
 .. image:: layout.png
 
-The extraction puts 15 fF of wiring on each base node inside the tune and 42 fF on each varactor anode,
-which dilutes the varactor's change (Design notes). The stacked cells are 141 um tall, above the plan's
-120 um, because R_E is drawn upright.
+Most of the fixed capacitance on each varactor anode after extraction belongs to the npn13G2 cells and
+the coupling capacitor's bottom plate, and it dilutes the varactor's change (Design notes). The stacked
+cells are 120 um wide and 147 um tall, above the plan's 120 um, because R_E is drawn upright.
 
 Verification
 ------------
@@ -356,11 +356,11 @@ The sweep on ten seeds at tt (runs/sweep_mismatch.txt) keeps every band oscillat
 of 1.38 to 1.47 V, a forward B-C voltage of 0.08 to 0.16 V and an overlap of 0.54 to 0.59 GHz. Its
 coverage margin is -0.18 to -0.04 GHz.
 
-The crossings were run once on the extracted core and tune (runs/crossings). Start-up is 2.2 to 3.4 ns
-at four of them. At ss, 125 C and 1.71 V the startup deck and the first sweep point stop at their
-initial point, and with ff transistors against wcs passives the startup deck stops 1.65 ns after EN,
-both on the bias block's level-shift follower (Design notes). Every band oscillates at every crossing
-that ran. The misses, all listed in signoff/pending:
+The crossings were run once on the extracted core and tune (runs/crossings). Start-up takes 1.74 to
+4.38 ns at five of them. At ss, 125 C and 1.71 V the oscillation grows only after about 5 ns and
+reaches 0.18 V peak at the output, and the sweep there stops at its first operating point, because
+VBB rises above the switched supply (Design notes, "Start-up deck stopped on the IREF level-shift
+follower"). Every band oscillates at every other crossing. The misses, all listed in signoff/pending:
 
 .. list-table::
    :header-rows: 1
@@ -371,30 +371,30 @@ that ran. The misses, all listed in signoff/pending:
      - Least overlap
      - Coverage margin
    * - ss, -40 C, 1.89 V, bcs resistors
-     - 1.60 V
+     - 1.602 V
      - 0 V
-     - 0.44 GHz
+     - 0.48 GHz
      - -1.50 GHz
    * - ff, 125 C, 1.71 V
      - 1.38 V
-     - 0.27 V
-     - 0.85 GHz
-     - -1.54 GHz
+     - 0.26 V
+     - 0.93 GHz
+     - -1.42 GHz
    * - ff, -40 C, 1.89 V
-     - 1.75 V
-     - 0.15 V
-     - 0.42 GHz
-     - -2.13 GHz
+     - 1.74 V
+     - 0.14 V
+     - 0.48 GHz
+     - -2.04 GHz
    * - ss transistors, bcs passives
      - 1.45 V
      - 0 V
-     - 0.67 GHz
-     - -0.01 GHz
+     - 0.74 GHz
+     - -0.06 GHz
    * - ff transistors, wcs passives
      - 1.45 V
      - 0.29 V
-     - 0.47 GHz
-     - -0.18 GHz
+     - 0.51 GHz
+     - -0.21 GHz
 
 CPU budget
 ----------

@@ -189,8 +189,11 @@ Repairs from the first build's runs
    * - B9
      - The startup deck could not start at ss, 125 C and 1.71 V.
      - The deck repeats a run that stops short with gear and reltol 1e-4, and start-up followers run
-       with self-heating off. Still open: at ss, 125 C and 1.71 V both runs stop at the initial time
-       point on the level-shift follower of the bias (Design notes).
+       with self-heating off. The cause was the IREF pin floating to 0.97 V while disabled, which
+       drove the IREF followers into the grounded switched supply. The pull-down is now 16 um and the
+       followers take their collectors from VCC, so every crossing's startup run goes to its end. At
+       ss, 125 C and 1.71 V start-up is still too slow and the sweep stops at its first point,
+       because VBB rises above the switched supply there (Design notes).
      - crossing ``slow_hot`` (``make crossings``); listed in signoff/pending
    * - B10
      - The bias reference HBT ran in soft saturation.

@@ -347,22 +347,52 @@ during start-up fell to 0.67 V at slow_cold and 0.52 V at fast_slow_passives. Th
 ngspice operating points of the whole circuit with EN low and from transients with the startup
 bench's stimulus, on the extracted core and tune.
 
-Every crossing now runs to the end (``signoff sim runs/crossings.toml startup``, recorded in
-runs/crossings/startup.txt). fast_slow_passives starts in 1.68 ns and the other crossings within
-3.16 ns, but slow_hot takes 6.54 ns at -7.1 dBm, because VBB has no headroom there. With EN
-high, VBB reaches 1.64 V, above the 1.62 V switched supply, and the reference still takes only
-0.49 mA, so the loop rails with the IREF pin at 2.38 V. At the signed-off corners start-up takes
-2.14 ns at tt, 3.26 ns at slow_cold and 1.78 ns at fast_hot (band 4), and at most 3.46 ns at codes 0
-and 7 (``startup``). VBB settles in 1.89, 3.13 and 0.97 ns (``bias``), and the VBB loop keeps 53.9
-to 56.2 degrees of phase margin (``loopgain``).
+Every crossing's startup run now goes to its end (``make crossings``, runs/crossings/startup.txt,
+with the redrawn tune and the 9 ns startup run). Five crossings start in 1.74 to 4.38 ns. At slow_hot
+the oscillation grows only after about 5 ns and reaches 0.18 V peak at the output by 8.5 ns, so the
+amplitude has not settled when the measured window opens at 7 ns (6.54 ns at -7.1 dBm in a 12 ns run
+before the tune was redrawn). With EN high, VBB reaches 1.64 V, above the 1.62 V switched supply, and
+the reference still takes only 0.49 mA, so the loop rails with the IREF pin at 2.38 V. The sweep,
+which starts every point with EN high, stops at its first point at slow_hot on xqls, whose base then
+sits far above its collector.
 
 The headroom at slow_hot comes from the bias design itself. VBB is a VBE above IREF times R_ref, and
 the core drops a VBE of its own, so the core's emitter sits near IREF times R_ref. R_ref and R_E are
 both rsil, which holds the core current, but rsil moves by 14% over the kit's resistor corners and by
 3100 ppm/K (the kit's resistor models), so at 125 C with wcs resistors V_E is about 1.5 times its
 value at tt, and VBB follows it above the switched supply at 1.71 V. At the other end V_E is lowest at
--40 C with bcs resistors, which is where the peak VCE is highest (0.30 to 0.40 V of V_E and 1.75 V
-of peak VCE in the sweep at ff, -40 C, 1.89 V). An rppd R_ref and R_E (170 ppm/K) would hold V_E
-within about 10%, but would lower V_E at fast_hot, where the peak VCE of 1.57 V is already close to
-1.6 V. The slow_hot start-up stays listed in signoff/pending. Holding both ends needs the swing, not
-V_E, to fall at the extremes, which is amplitude control of the core current.
+-40 C with bcs resistors, which is where the peak VCE is highest. Two changes of the resistors were
+run with the sweep machinery (``explore`` configuration in build/, not committed) on copies of the
+netlist with the extracted core and tune, at band codes 0 and 7 and Vtune of 0 V and VCC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff, -40 C, 1.89 V: peak VCE, forward B-C
+     - ss, 125 C, 1.71 V
+     - fast_hot: peak VCE
+     - slow_cold: forward B-C, start
+   * - none
+     - 1.70 to 1.74 V, 0.05 to 0.14 V
+     - stops at the first point
+     - 1.49 to 1.57 V
+     - 0.02 to 0.12 V, all start
+   * - R_ref, R_E and the mirror's R_x in rppd (170 ppm/K)
+     - 1.65 to 1.72 V, 0.21 to 0.28 V
+     - runs, no point settles within 1.5 ns and code 7 does not grow
+     - 1.51 to 1.58 V
+     - 0.15 to 0.24 V, all start
+   * - R_E 20% longer
+     - 1.66 to 1.72 V, 0 to 0.04 V
+     - stops at the first point
+     - 1.44 to 1.54 V
+     - 0 to 0.05 V, code 7 at 0 V not settled
+
+An rppd reference holds V_E at the corners, but its higher V_E at -40 C brings more current and
+swing, so the peak VCE falls by only 0.05 V while the forward B-C voltage breaks its 0.2 V row at
+slow_cold. At slow_hot the core then has headroom but too little gain to start promptly. A longer R_E lowers
+the swing everywhere and costs the start-up margin at code 7 at slow_cold, which comes first. Neither
+was kept, and the slow_hot start-up and the crossing VCE stay listed in signoff/pending. Holding both
+ends needs the swing, not V_E, to fall at the extremes, which is amplitude control of the core
+current.
