@@ -41,19 +41,20 @@ pending:
 	@cat signoff/pending
 
 # crossings and the sweep's mismatch run, outside CI; each run's output,
-# failures too, is kept under runs/ and committed
+# failures too, is kept under runs/ and committed. two runs at a time, because
+# eight sweeps of four points each on 8 cores ran past the 30-minute time-out
 crossings: venv layout
 	mkdir -p runs/crossings
 	@for bench in startup sweep; do \
 	  echo "== $$bench at every crossing"; \
-	  signoff sim runs/crossings.toml $$bench --samples 0 > runs/crossings/$$bench.txt 2>&1 \
+	  signoff sim runs/crossings.toml $$bench -j 2 --samples 0 > runs/crossings/$$bench.txt 2>&1 \
 	    || echo "exit $$? from signoff sim" >> runs/crossings/$$bench.txt; \
 	  grep -v "^band [0-7] vtune" runs/crossings/$$bench.txt | tail -n 12; \
 	done
 
 sweep-mismatch: venv layout
 	mkdir -p runs
-	signoff sim signoff/lobar.toml sweep --corner tt --samples 10 > runs/sweep_mismatch.txt 2>&1 \
+	signoff sim signoff/lobar.toml sweep -j 2 --corner tt --samples 10 > runs/sweep_mismatch.txt 2>&1 \
 	  || echo "exit $$? from signoff sim" >> runs/sweep_mismatch.txt
 	tail -n 5 runs/sweep_mismatch.txt
 
