@@ -32,9 +32,18 @@ pytest: venv
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lobar_layout.py
 
+# the drawn cells' configurations take under a minute each, so they run beside
+# the whole circuit's; each log is printed when all have ended
 signoff: venv layout
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; rm -f build/logs/*.status; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:

@@ -316,7 +316,7 @@ and lobar_tune from their extracted netlists. The whole-circuit benches are:
      - What it runs
    * - startup
      - deck and post script
-     - the whole circuit from EN for 9 ns (the last 2 ns measured) at band code 4 and Vtune = VCC/2, and at codes 0 and 7 with
+     - the whole circuit from EN for 9.5 ns (the last 1.5 ns measured) at band code 4 and Vtune = VCC/2, and at codes 0 and 7 with
        Vtune = 0 V for the project rows; a run that stops short is repeated with gear integration
    * - sweep
      - command

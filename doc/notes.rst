@@ -63,11 +63,15 @@ A run that fails with trapezoidal integration is repeated once with gear integra
 by the sweep and mid-tune benches.
 
 With the core and tune extracted, a whole CI run took 29 minutes, of which the startup bench's 19
-runs of 12 ns took 96 CPU-minutes. The startup run now stops at 9 ns and is measured from 7 to 9 ns.
-On the waveforms of that whole run, measuring 7 to 9 ns in place of 10 to 12 ns moved t90 by at most 0.03 ns and the output
-amplitude by at most 1%. The earlier window read a supply power 0.1 to 0.9 mW higher in every run and
-a period spread at most 0.001 points lower and up to 0.05 points higher, so the shorter run judges the
-clean-period and power rows no less strictly.
+runs of 12 ns took 96 CPU-minutes. On the waveforms of that whole run, measuring 7 to 9 ns in place of
+10 to 12 ns moved t90 by at most 0.03 ns and the output amplitude by at most 1%. The earlier window
+read a supply power 0.1 to 0.9 mW higher in every run and a period spread at most 0.001 points lower
+and up to 0.05 points higher. A run of 9 ns, however, left the planted slow-inverter fault unjudged:
+its output at tt was still growing at 7 ns, so the post script found no settled amplitude and the
+startup row gave no value instead of a failing one. The startup run now stops at 9.5 ns and is
+measured from 8 to 9.5 ns. With the fault applied it gives 7.31 ns at tt (``startup`` on a patched
+copy), and the first whole run with 9 ns took 28.9 minutes. The drawn cells' two configurations now
+run beside the whole circuit's in ``make signoff``.
 
 Shorted emitter chokes do not stop the oscillator
 -------------------------------------------------
