@@ -316,7 +316,7 @@ and lobar_tune from their extracted netlists. The whole-circuit benches are:
      - What it runs
    * - startup
      - deck and post script
-     - the whole circuit from EN for 9.5 ns (the last 1.5 ns measured) at band code 4 and Vtune = VCC/2, and at codes 0 and 7 with
+     - the whole circuit from EN for 12 ns (the last 2 ns measured) at band code 4 and Vtune = VCC/2, and at codes 0 and 7 with
        Vtune = 0 V for the project rows; a run that stops short is repeated with gear integration
    * - sweep
      - command
@@ -352,7 +352,7 @@ with bcs resistors, ff at 125 C and 1.71 V, ss at 125 C and 1.71 V, ff at -40 C 
 ff transistors against the opposite passives), and ``make sweep-mismatch`` runs the sweep on ten
 fixed seeds at tt.
 
-The sweep on ten seeds at tt (runs/sweep_mismatch.txt) keeps every band oscillating, with a peak VCE
+The sweep on ten seeds at tt (runs/sweep_mismatch.txt, recorded before the tune was redrawn and before the IREF pull-down fix) keeps every band oscillating, with a peak VCE
 of 1.38 to 1.47 V, a forward B-C voltage of 0.08 to 0.16 V and an overlap of 0.54 to 0.59 GHz. Its
 coverage margin is -0.18 to -0.04 GHz.
 

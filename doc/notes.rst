@@ -63,15 +63,14 @@ A run that fails with trapezoidal integration is repeated once with gear integra
 by the sweep and mid-tune benches.
 
 With the core and tune extracted, a whole CI run took 29 minutes, of which the startup bench's 19
-runs of 12 ns took 96 CPU-minutes. On the waveforms of that whole run, measuring 7 to 9 ns in place of
-10 to 12 ns moved t90 by at most 0.03 ns and the output amplitude by at most 1%. The earlier window
-read a supply power 0.1 to 0.9 mW higher in every run and a period spread at most 0.001 points lower
-and up to 0.05 points higher. A run of 9 ns, however, left the planted slow-inverter fault unjudged:
-its output at tt was still growing at 7 ns, so the post script found no settled amplitude and the
-startup row gave no value instead of a failing one. The startup run now stops at 9.5 ns and is
-measured from 8 to 9.5 ns. With the fault applied it gives 7.31 ns at tt (``startup`` on a patched
-copy), and the first whole run with 9 ns took 28.9 minutes. The drawn cells' two configurations now
-run beside the whole circuit's in ``make signoff``.
+runs of 12 ns took 96 CPU-minutes. Shorter startup runs were tried to save time. On the waveforms of
+that whole run, measuring 7 to 9 ns in place of 10 to 12 ns moved t90 by at most 0.03 ns and the
+output amplitude by at most 1%. A run of 9 ns or 9.5 ns, however, left the planted slow-enable fault
+unjudged: with the fault, the output at slow_cold was still growing when the measured window opened,
+so the post script found no settled amplitude and the startup row gave no value instead of a failing
+one (whole runs of ``.ci/run`` with 9 ns and with 9.5 ns). The startup run therefore stays at 12 ns,
+measured from 10 to 12 ns, and the drawn cells' two configurations run beside the whole circuit's in
+``make signoff`` (25.5 minutes for the whole CI run with the 9.5 ns startup run).
 
 Shorted emitter chokes do not stop the oscillator
 -------------------------------------------------

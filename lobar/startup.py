@@ -9,8 +9,8 @@ from .measure import MeasureError, frequency, fundamental, period_spread_pct, po
 from .runner import NODES, swings
 
 ENABLE_S = 0.2e-9
-FINAL_START_S = 8e-9
-FINAL_STOP_S = 9.5e-9
+FINAL_START_S = 10e-9
+FINAL_STOP_S = 12e-9
 LOAD_OHM = 100.0
 FIGURES = ["freq_ghz", "t90_ns", "period_spread_pct", "pout_dbm", "power_mw", "inphase_db"]
 

@@ -16,7 +16,9 @@ failures included. They are not edited by hand.
        temperature and passive ranges that tt, slow_cold and fast_hot leave out
    * - crossings/startup.txt, crossings/sweep.txt
      - ``make crossings``
-     - what ``signoff sim runs/crossings.toml BENCH --samples 0`` printed, every crossing corner at once
+     - what ``signoff sim runs/crossings.toml BENCH --samples 0`` printed for every crossing corner;
+       the recorded files were made with every corner at once, before the target ran two at a time
    * - sweep_mismatch.txt
      - ``make sweep-mismatch``
-     - what ``signoff sim signoff/lobar.toml sweep --corner tt --samples 10`` printed, ten fixed seeds
+     - what ``signoff sim signoff/lobar.toml sweep --corner tt --samples 10`` printed, ten fixed seeds;
+       the recorded file predates the redrawn tune and the IREF pull-down fix
