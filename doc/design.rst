@@ -356,7 +356,7 @@ The sweep on ten seeds at tt (runs/sweep_mismatch.txt, recorded before the tune 
 of 1.38 to 1.47 V, a forward B-C voltage of 0.08 to 0.16 V and an overlap of 0.54 to 0.59 GHz. Its
 coverage margin is -0.18 to -0.04 GHz.
 
-The crossings were run once on the extracted core and tune (runs/crossings). Start-up takes 1.74 to
+The crossings were run once on the extracted core and tune (runs/crossings), with a 9 ns startup deck measured from 7 to 9 ns. Start-up takes 1.74 to
 4.38 ns at five of them. At ss, 125 C and 1.71 V the oscillation grows only after about 5 ns and
 reaches 0.18 V peak at the output, and the sweep there stops at its first operating point, because
 VBB rises above the switched supply (Design notes, "Start-up deck stopped on the IREF level-shift

@@ -17,7 +17,8 @@ failures included. They are not edited by hand.
    * - crossings/startup.txt, crossings/sweep.txt
      - ``make crossings``
      - what ``signoff sim runs/crossings.toml BENCH --samples 0`` printed for every crossing corner;
-       the recorded files were made with every corner at once, before the target ran two at a time
+       the recorded files were made with every corner at once, before the target ran two at a time, and
+       crossings/startup.txt with a 9 ns startup deck measured from 7 to 9 ns (the deck now runs 12 ns)
    * - sweep_mismatch.txt
      - ``make sweep-mismatch``
      - what ``signoff sim signoff/lobar.toml sweep --corner tt --samples 10`` printed, ten fixed seeds;
