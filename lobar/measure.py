@@ -9,6 +9,14 @@ class MeasureError(ValueError):
     """A waveform or a table that cannot give the figure asked for."""
 
 
+class NotSettled(MeasureError):
+    """An amplitude still short of its share of the final window's mean when that window opens."""
+
+    def __init__(self, at_least):
+        super().__init__(f"amplitude does not settle before the final window (at least {at_least * 1e9:.3f} ns)")
+        self.at_least = at_least
+
+
 def read_waves(path, columns, scale="time"):
     """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) into arrays.
 
@@ -131,7 +139,10 @@ def cycle_amplitudes(time, signal):
 
 
 def settle_time(time, signal, enable, final_start, final_stop, share=0.9):
-    """Time from enable until the cycle amplitude stays at or above share of its final value."""
+    """Time from enable until the cycle amplitude stays at or above share of its final value.
+
+    An amplitude still under that share when the final window opens raises NotSettled with the
+    time that the start-up is known to exceed."""
     ends, amplitudes = cycle_amplitudes(time, signal)
     final = (ends >= final_start) & (ends <= final_stop)
     if np.count_nonzero(final) < 5:
@@ -143,5 +154,6 @@ def settle_time(time, signal, enable, final_start, final_stop, share=0.9):
     else:
         first = low[-1] + 1
     if first >= len(ends) or ends[first] > final_start:
-        raise MeasureError("amplitude does not settle before the final window")
+        # the last cycle below the target ends this long after enable
+        raise NotSettled(ends[low[-1]] - enable)
     return ends[first] - enable, amplitudes[final].mean()

@@ -12,14 +12,16 @@ from .measure import MeasureError, cycle_amplitudes, frequency, fundamental, pow
 
 ROOT = Path(__file__).resolve().parent.parent
 LOAD_OHM = 100.0
-STOP_S = 1.5e-9
+STOP_S = 1.0e-9
 MEASURE_S = 0.3e-9
 NGSPICE_TIMEOUT_S = 900
 
-# tank noise held for 5 ps: 28.9 pA/rtHz at 77 GHz from the tank bench's .noise at tt,
-# scaled by the sample-and-hold response at 77 GHz
-KICK_RMS_A = 12e-6
-KICK_STEP_S = 5e-12
+# differential kick into the bases at the start: 5 mA for 4 ps, 20 fC, puts about 0.1 V on the
+# tank, so every point is at its full swing by 0.3 ns. Grown from tank noise alone, band code 7
+# at slow_cold took 1 ns to reach it; with the kick the frequency and peak voltages of the last
+# 0.3 ns moved by at most 0.05 GHz and 3 mV against a noise-started 1.5 ns run
+KICK_A = 5e-3
+KICK_S = 4e-12
 
 # supply, reference, enable, band and tuning pins through their source impedances, and the load
 PINS = """vvcc vccs 0 {vcc}
@@ -49,7 +51,7 @@ DECK = """LOBAR operating point {name}
 {pins}
 xdut vcc 0 iref en band2 band1 band0 vtunep vtunen outp outn lobar
 
-itank 0 xdut.basep dc 0 trrandom(2 {kick_step} 0 {kick} 0)
+ikick xdut.basen xdut.basep pulse(0 {kick} 0 1p 1p {kick_width} 1)
 
 .save {saved}
 {options}
@@ -118,7 +120,7 @@ def simulate(point, name, env, stop=STOP_S):
     waves = folder / "waves.txt"
     pins = pin_drive(point.vcc, vdig, point.band, point.vtunep, point.vtunen)
     deck = DECK.format(name=name, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, pins=pins,
-                       kick=KICK_RMS_A, kick_step=KICK_STEP_S, stop=stop,
+                       kick=KICK_A, kick_width=KICK_S, stop=stop,
                        saved=" ".join(NODES), waves=waves.name, options="{options}")
     # the kit's HBTs can stall the trapezoidal step at low current, so a failed
     # run is repeated once with gear integration and a tighter reltol

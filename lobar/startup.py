@@ -5,12 +5,16 @@ import sys
 
 import numpy as np
 
-from .measure import MeasureError, frequency, fundamental, period_spread_pct, power_dbm, read_waves, settle_time
+from .measure import (MeasureError, NotSettled, frequency, fundamental, period_spread_pct, power_dbm, read_waves,
+                      settle_time)
 from .runner import NODES, swings
 
 ENABLE_S = 0.2e-9
-FINAL_START_S = 10e-9
-FINAL_STOP_S = 12e-9
+FINAL_START_S = 8e-9
+FINAL_STOP_S = 10e-9
+# the specification's start-up limit. An output still growing when the final window opens is
+# printed with the time its start-up is known to exceed, which lies past this limit
+STARTUP_LIMIT_NS = 5.0
 LOAD_OHM = 100.0
 FIGURES = ["freq_ghz", "t90_ns", "period_spread_pct", "pout_dbm", "power_mw", "inphase_db"]
 
@@ -35,7 +39,13 @@ def figures(path):
     spread = period_spread_pct(time, output, FINAL_START_S, FINAL_STOP_S)
     cycles = int((FINAL_STOP_S - FINAL_START_S) * freq)
     amplitude = fundamental(time, output, freq, FINAL_STOP_S, cycles)
-    t90, _ = settle_time(time, output, ENABLE_S, FINAL_START_S, FINAL_STOP_S)
+    try:
+        t90, _ = settle_time(time, output, ENABLE_S, FINAL_START_S, FINAL_STOP_S)
+        settled = True
+    except NotSettled as error:
+        if error.at_least * 1e9 <= STARTUP_LIMIT_NS:
+            raise
+        t90, settled = error.at_least, False
     common = 0.5 * (waves["v(outp)"] + waves["v(outn)"])
     keep = (time >= FINAL_START_S) & (time <= FINAL_STOP_S)
     power = -1000.0 * np.trapezoid(waves["v(vccs)"][keep] * waves["i(vvcc)"][keep], time[keep]) / (
@@ -47,6 +57,7 @@ def figures(path):
         "pout_dbm": power_dbm(amplitude, LOAD_OHM),
         "inphase_db": inphase_db(time, output, common, FINAL_START_S, FINAL_STOP_S),
         "power_mw": power,
+        "settled": settled,
     }
 
 
@@ -57,6 +68,9 @@ def main():
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
+    if not values["settled"]:
+        print(f"output not settled when the window opens at {FINAL_START_S * 1e9:g} ns: t90_ns is the time that "
+              f"the start-up is known to exceed, and the other figures are of a growing output")
     print(f"core V_E {values['ve_v']:.3f} V, base swing {values['base_swing_v']:.3f} V, "
           f"collector swing {values['collector_swing_v']:.3f} V, peak VCE {values['vce_peak_v']:.3f} V")
     for name in FIGURES:

@@ -84,8 +84,10 @@ def test_settle_time_of_growing_sine():
 def test_settle_time_fails_when_still_growing():
     time = uneven_grid(12e-9)
     signal = np.exp(time / 1e-9) * np.sin(2 * np.pi * FREQ * time)
-    with pytest.raises(MeasureError):
+    with pytest.raises(measure.NotSettled) as caught:
         measure.settle_time(time, signal, 0.2e-9, 10e-9, 12e-9)
+    # 90% of the window's mean is reached inside the window, after it opens
+    assert 10e-9 - 0.2e-9 < caught.value.at_least < 12e-9 - 0.2e-9
 
 
 @pytest.mark.parametrize("name", ["empty.txt", "garbled.txt", "missing_column.txt", "short_row.txt",
@@ -110,7 +112,7 @@ def write_table(path, time, outp, outn):
 
 def test_startup_figures_of_synthetic_output(tmp_path):
     tau = 0.3e-9
-    time = uneven_grid(12e-9, step=0.5e-12)
+    time = uneven_grid(startup.FINAL_STOP_S, step=0.5e-12)
     envelope = 0.2 * (1 - np.exp(-np.clip(time - startup.ENABLE_S, 0, None) / tau))
     half = 0.5 * envelope * np.sin(2 * np.pi * FREQ * time)
     write_table(tmp_path / "startup.txt", time, 1.5 + half, 1.5 - half)
@@ -122,6 +124,31 @@ def test_startup_figures_of_synthetic_output(tmp_path):
     assert values["power_mw"] == pytest.approx(90.0, rel=1e-6)
     assert values["vce_peak_v"] == pytest.approx(1.35, abs=1e-6)
     assert values["inphase_db"] < -100
+
+
+def growing_start(path, stop):
+    # the output grows by e every nanosecond until it settles at 12 ns
+    time = uneven_grid(stop, step=0.5e-12)
+    envelope = 0.2 * np.exp(np.minimum(time - 12e-9, 0.0) / 1e-9)
+    half = 0.5 * envelope * np.sin(2 * np.pi * FREQ * time)
+    write_table(path, time, 1.5 + half, 1.5 - half)
+
+
+def test_startup_still_growing_gives_its_lower_bound(tmp_path):
+    growing_start(tmp_path / "startup.txt", startup.FINAL_STOP_S)
+    values = startup.figures(tmp_path / "startup.txt")
+    assert not values["settled"]
+    assert startup.FINAL_START_S - startup.ENABLE_S - 1 / FREQ < values["t90_ns"] * 1e-9 < startup.FINAL_STOP_S
+    assert values["t90_ns"] > startup.STARTUP_LIMIT_NS
+
+
+def test_startup_bound_inside_the_limit_fails(tmp_path, monkeypatch):
+    # a window opening at 3 ns could only show that start-up exceeds about 3 ns, which passes nothing
+    monkeypatch.setattr(startup, "FINAL_START_S", 3e-9)
+    monkeypatch.setattr(startup, "FINAL_STOP_S", 5e-9)
+    growing_start(tmp_path / "startup.txt", 5e-9)
+    with pytest.raises(MeasureError):
+        startup.figures(tmp_path / "startup.txt")
 
 
 def test_inphase_ratio_in_both_orders():
