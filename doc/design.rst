@@ -93,7 +93,8 @@ operating point with an ammeter in each core base lead, in its own copy of the t
 the admittance at the bases into the core and the rest of the tank, and prints the ratio of the
 core's negative conductance to the rest's loss at band codes 0, 4 and 7 (Vtune = VCC/2), k, the
 resonance change for 10% more core current, and the tank's noise current. The last sizes the seeded
-noise that every transient bench injects. Its figures, extracted core and tune, L_B = 13.2 pH
+noise that the startup bench injects; the sweep and mid-tune points start from a fixed kick instead
+(Design notes, "Simulation cost"). Its figures, extracted core and tune, L_B = 13.2 pH
 (``signoff sim signoff/lobar.toml tank``):
 
 .. list-table::
@@ -316,12 +317,14 @@ and lobar_tune from their extracted netlists. The whole-circuit benches are:
      - What it runs
    * - startup
      - deck and post script
-     - the whole circuit from EN for 12 ns (the last 2 ns measured) at band code 4 and Vtune = VCC/2, and at codes 0 and 7 with
-       Vtune = 0 V for the project rows; a run that stops short is repeated with gear integration
+     - the whole circuit from EN for 10 ns (the last 2 ns measured) at band code 4 and Vtune = VCC/2, and at codes 0 and 7 with
+       Vtune = 0 V for the project rows; a run that stops short is repeated with gear integration,
+       and an output still growing when the window opens is printed with the time that its start-up
+       is known to exceed
    * - sweep
      - command
-     - every band at 7 tuning points from 0 V to VCC, each from its own EN-high operating point for
-       1.5 ns, the last 0.3 ns measured; prints the base and collector swing, V_E, the peak VCE and
+     - every band at 7 tuning points from 0 V to VCC, each from its own EN-high operating point and
+       a 20 fC differential kick for 1.0 ns, the last 0.3 ns measured; prints the base and collector swing, V_E, the peak VCE and
        the peak forward B-C voltage at every point
    * - midtune
      - command
@@ -344,7 +347,8 @@ lobar_tune's subcircuit parameter, which the extracted netlist does not carry, s
 Frequency comes from interpolated zero crossings of v(OUTP) - v(OUTN) and power from the fundamental
 of that difference into 100 ohm (lobar/measure.py). A sweep point counts as oscillating when its
 differential output is at least 0.1 V peak and its amplitude changes by less than 5% between the last
-two 0.3 ns windows. Points of the extracted circuit settle within about 0.9 ns of the kick.
+two 0.3 ns windows. Points of the extracted circuit reach their full swing within about 0.3 ns of the
+kick.
 
 Two longer runs are make targets outside CI, with their printed results under runs/: ``make
 crossings`` runs startup and sweep at six corners that the three leave out (ss at -40 C and 1.89 V

@@ -62,15 +62,33 @@ carried self-heating nodes. With trapezoidal integration at the default reltol, 
 A run that fails with trapezoidal integration is repeated once with gear integration and reltol 1e-4
 by the sweep and mid-tune benches.
 
-With the core and tune extracted, a whole CI run took 29 minutes, of which the startup bench's 19
-runs of 12 ns took 96 CPU-minutes. Shorter startup runs were tried to save time. On the waveforms of
-that whole run, measuring 7 to 9 ns in place of 10 to 12 ns moved t90 by at most 0.03 ns and the
-output amplitude by at most 1%. A run of 9 ns or 9.5 ns, however, left the planted slow-enable fault
-unjudged: with the fault, the output at slow_cold was still growing when the measured window opened,
-so the post script found no settled amplitude and the startup row gave no value instead of a failing
-one (whole runs of ``.ci/run`` with 9 ns and with 9.5 ns). The startup run therefore stays at 12 ns,
-measured from 10 to 12 ns, and the drawn cells' two configurations run beside the whole circuit's in
-``make signoff`` (25.5 minutes for the whole CI run with the 9.5 ns startup run).
+With the core and tune extracted, whole CI runs took 25.5 to 32.5 minutes on this machine, of which
+the startup bench's 19 runs of 12 ns took about 96 CPU-minutes and the sweep about 80. Runs of 9 ns
+and 9.5 ns left the planted slow-enable fault unjudged: with the fault, the output at slow_cold was
+still growing when the measured window opened, so the post script found no settled amplitude and the
+startup row gave no value instead of a failing one (whole runs of ``.ci/run`` with 9 ns and 9.5 ns).
+Two changes now keep the whole run under 30 minutes, and each departs from the plan's "Start-up"
+section, which takes the final amplitude 10 to 12 ns after EN and starts the other benches from the
+same seeded kick:
+
+- The sweep and mid-tune points start from a differential current pulse between the bases, 5 mA for
+  4 ps (20 fC, about 0.1 V on the tank), in place of the seeded tank noise, and run 1.0 ns in place
+  of 1.5 ns. Grown from noise, code 7 at slow_cold reached its full swing only after about 1 ns; with
+  the pulse every point tried is at its full swing by 0.3 ns. On six points of the last whole run's
+  decks (codes 0, 4 and 7 at the three corners, rerun with the pulse), the frequency of the last
+  0.3 ns read 0.03 to 0.05 GHz lower than the noise-started run, nearer the settled startup figure,
+  and the peak VCE and forward B-C voltage moved by at most 4 mV. The sweep at slow_cold then read
+  the same figures to within 0.05 GHz and 0.01 V and took 976 CPU-seconds (``signoff sim ... sweep
+  --corner slow_cold``), against about 1570 before.
+- The startup run lasts 10 ns and is measured from 8 to 10 ns. On the 19 waveforms of the last whole
+  run, this window moved t90 by at most 0.18 ns, the frequency by -0.03 to -0.09 GHz, the supply
+  power by at most +2.0 mW, the output power by at most +0.36 dB and the period spread to at most
+  0.23%: the HBTs' thermal settling and the bias loop's slow tail are still in it. A startup at tt
+  with the 10 ns deck printed those figures (t90 2.30 ns, 76.02 GHz, 66.1 mW). An output still
+  growing when the window opens is now printed with the time that its start-up is known to exceed
+  (the end of its last cycle below 90% of the window's mean), which lies past the 5 ns limit; the
+  post refuses a run whose window could show less. With the fault, the startup run at slow_cold on a
+  patched copy printed 8.21 ns and failed the row, where the 9 and 9.5 ns runs left it unjudged.
 
 Shorted emitter chokes do not stop the oscillator
 -------------------------------------------------

@@ -18,7 +18,9 @@ failures included. They are not edited by hand.
      - ``make crossings``
      - what ``signoff sim runs/crossings.toml BENCH --samples 0`` printed for every crossing corner;
        the recorded files were made with every corner at once, before the target ran two at a time, and
-       crossings/startup.txt with a 9 ns startup deck measured from 7 to 9 ns (the deck now runs 12 ns)
+       crossings/startup.txt with a 9 ns startup deck measured from 7 to 9 ns (the deck now runs 10 ns,
+       measured from 8 to 10 ns), and crossings/sweep.txt with every point grown from tank noise over
+       1.5 ns (the points now start from a 20 fC kick and run 1.0 ns)
    * - sweep_mismatch.txt
      - ``make sweep-mismatch``
      - what ``signoff sim signoff/lobar.toml sweep --corner tt --samples 10`` printed, ten fixed seeds;
