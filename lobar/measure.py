@@ -157,3 +157,27 @@ def settle_time(time, signal, enable, final_start, final_stop, share=0.9):
         # the last cycle below the target ends this long after enable
         raise NotSettled(ends[low[-1]] - enable)
     return ends[first] - enable, amplitudes[final].mean()
+
+
+def frequency_modulation(time, signal, start, stop, modulation_hz, min_cycles=20):
+    """Carrier frequency and modulation index of a tone frequency-modulated at modulation_hz.
+
+    The rising crossings are fitted by cycle count k = f t + c + a sin(w t) + b cos(w t). A frequency
+    deviation of beta modulation_hz sin(w t) gives b = -beta / 2 pi, a deviation in phase with
+    cos(w t) gives a = beta / 2 pi. Returns the carrier in Hz and the two signed indices."""
+    if modulation_hz <= 0:
+        raise MeasureError("modulation frequency must be positive")
+    window_time, window_signal = _window(time, signal, start, stop)
+    if (stop - start) * modulation_hz < 1.0:
+        raise MeasureError("the window holds less than one modulation period")
+    edges = rising_crossings(window_time, window_signal)
+    if edges.size < min_cycles:
+        raise MeasureError(f"{edges.size} rising crossings in the window, need {min_cycles}")
+    omega = 2 * np.pi * modulation_hz
+    reference = edges[0]
+    basis = np.column_stack([edges - reference, np.ones_like(edges), np.sin(omega * edges), np.cos(omega * edges)])
+    count = np.arange(edges.size, dtype=float)
+    (carrier, _, in_cos, in_sin), *_ = np.linalg.lstsq(basis, count, rcond=None)
+    if carrier <= 0:
+        raise MeasureError("no carrier")
+    return carrier, -2 * np.pi * in_sin, 2 * np.pi * in_cos

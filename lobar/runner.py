@@ -24,7 +24,7 @@ KICK_A = 5e-3
 KICK_S = 4e-12
 
 # supply, reference, enable, band and tuning pins through their source impedances, and the load
-PINS = """vvcc vccs 0 {vcc}
+PINS = """vvcc vccs 0 {supply}
 rvcc vccs vcc 0.1
 iiref 0 iref {iref}
 rirefpar iref 0 200k
@@ -75,6 +75,8 @@ class Point:
     vtunep: float
     vtunen: float
     vcc: float
+    ripple_v: float = 0.0
+    ripple_hz: float = 0.0
 
 
 @dataclass
@@ -105,10 +107,11 @@ def bits(band):
     return [(band >> bit) & 1 for bit in range(3)]
 
 
-def pin_drive(vcc, vdig, band, vtunep, vtunen, iref=0.5e-3):
-    """The bench's pin sources for one band code and tuning point."""
+def pin_drive(vcc, vdig, band, vtunep, vtunen, iref=0.5e-3, ripple_v=0.0, ripple_hz=0.0):
+    """The bench's pin sources for one band code and tuning point, with an optional sine on VCC."""
     band0, band1, band2 = (vdig * bit for bit in bits(band))
-    return PINS.format(vcc=vcc, iref=iref, vdig=vdig, band0=band0, band1=band1, band2=band2,
+    supply = f"dc {vcc} sin({vcc} {ripple_v} {ripple_hz})" if ripple_v else f"{vcc}"
+    return PINS.format(supply=supply, iref=iref, vdig=vdig, band0=band0, band1=band1, band2=band2,
                        vtunep=vtunep, vtunen=vtunen)
 
 
@@ -118,7 +121,8 @@ def simulate(point, name, env, stop=STOP_S):
     folder.mkdir(parents=True, exist_ok=True)
     vdig = float(env["SIGNOFF_VDIG"])
     waves = folder / "waves.txt"
-    pins = pin_drive(point.vcc, vdig, point.band, point.vtunep, point.vtunen)
+    pins = pin_drive(point.vcc, vdig, point.band, point.vtunep, point.vtunen, ripple_v=point.ripple_v,
+                     ripple_hz=point.ripple_hz)
     deck = DECK.format(name=name, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, pins=pins,
                        kick=KICK_A, kick_width=KICK_S, stop=stop,
                        saved=" ".join(NODES), waves=waves.name, options="{options}")

@@ -35,8 +35,12 @@ iacn xdut.basen 0 dc 0 ac 0.5
 op
 let vbe = v(xdut.basep) - v(xdut.emitp)
 let vce = v(xdut.colp) - v(xdut.emitp)
+let vbase = v(xdut.basep)
+let voff = v(xdut.voff)
 echo "op_vbe $&vbe"
 echo "op_vce $&vce"
+echo "op_vbase $&vbase"
+echo "op_voff $&voff"
 ac lin 1201 50g 110g
 let vdiff = v(xdut.basep) - v(xdut.basen)
 let ytotal = 1 / vdiff
@@ -161,14 +165,24 @@ def resonance(freq, total, core):
     return fres, g_total, -g_core / g_load
 
 
-def point(env, top, name, code, iref, noise=False):
-    vcc = float(env["SIGNOFF_VDD"])
-    pins = pin_drive(vcc, float(env["SIGNOFF_VDIG"]), code, 0.75 * vcc, 0.25 * vcc, iref=iref)
+def admittance_run(env, top, name, code, iref=IREF_A, vcc=None, tuning=None, noise=False, header=None):
+    """AC run of the whole circuit at its operating point: its printed output and the admittance table.
+
+    The tuning pins default to Vtune = VCC/2 about a VCC/2 common level, and are held where given."""
+    corner_vcc = float(env["SIGNOFF_VDD"])
+    vcc = corner_vcc if vcc is None else vcc
+    vtunep, vtunen = (0.75 * corner_vcc, 0.25 * corner_vcc) if tuning is None else tuning
+    pins = pin_drive(vcc, float(env["SIGNOFF_VDIG"]), code, vtunep, vtunen, iref=iref)
     folder = Path(env["SIGNOFF_DIR"]) / name
-    deck = DECK.format(name=name, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], top=top, pins=pins,
-                       noise=NOISE if noise else "")
+    deck = DECK.format(name=name, header=header or env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], top=top,
+                       pins=pins, noise=NOISE if noise else "")
     output = ngspice(folder, deck)
-    fres, g_total, ratio = resonance(*read_admittance(folder / "tank.txt"))
+    return output, read_admittance(folder / "tank.txt")
+
+
+def point(env, top, name, code, iref, noise=False):
+    output, table = admittance_run(env, top, name, code, iref, noise=noise)
+    fres, g_total, ratio = resonance(*table)
     values = {"fres": fres, "g_total": g_total, "ratio": ratio,
               "vbe": echoed(output, "op_vbe"), "vce": echoed(output, "op_vce")}
     if noise:
