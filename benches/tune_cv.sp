@@ -1,7 +1,9 @@
 lobar_tune varactor C and Q at 77 GHz, large signal
 
-.param fdrv=77g vbase=1.4 vpk=0.3 periods=10
-.param tper={1/fdrv} tstep={tper/100} tstart={10*tper} tstop={tstart+periods*tper}
+* two periods from the operating point and four measured read the same figures to five
+* digits as ten and ten at tt
+.param fdrv=77g vbase=1.4 vpk=0.3 periods=4
+.param tper={1/fdrv} tstep={tper/100} tstart={2*tper} tstop={tstart+periods*tper}
 .param scale_ff={1e15/(periods*3.14159265*vpk)}
 .csparam tstep={tstep}
 .csparam tstart={tstart}

@@ -63,12 +63,14 @@ def main():
     env = environment()
     band, vtune, vcc, error = search(env)
     held = tuned(band, vtune, vcc)
-    points = [held] + [Point(band, held.vtunep, held.vtunen, supply) for supply in SUPPLIES]
-    names = ["midtune"] + [f"supply{index}" for index in range(len(SUPPLIES))]
+    # the corner's own supply is one of the steps, so its run is not repeated
+    supplies = SUPPLIES if any(abs(supply - vcc) < 1e-6 for supply in SUPPLIES) else SUPPLIES + [vcc]
+    points = [Point(band, held.vtunep, held.vtunen, supply) for supply in supplies]
+    names = [f"supply{index}" for index in range(len(supplies))]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: measure(*job, env), zip(points, names)))
-    at_corner = results[0]
-    freqs = [result.freq_ghz for result in results[1:]]
+    at_corner = min(zip(supplies, results), key=lambda item: abs(item[0] - vcc))[1]
+    freqs = [result.freq_ghz for result in results[:len(SUPPLIES)]]
     slope = pushing(SUPPLIES, freqs)
     if error > REACH_GHZ:
         raise MeasureError(f"no band reaches 76.5 GHz at this corner; at the nearest point the pushing is "

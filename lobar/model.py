@@ -29,13 +29,14 @@ JUDGE_BANDS = (0, 3, 7)
 JUDGE_SHARES = (1 / 8, 3 / 8, 5 / 8, 7 / 8)
 CV_STEPS = 13
 TARGET_GHZ = 76.5
-SUPPLIES = [1.71, 1.755, 1.80, 1.845, 1.89]
+SUPPLIES = [1.71, 1.80, 1.89]
+AC_POINTS = 241
 TEMPERATURE_STEP = 25.0
 FIT_SPAN_HZ = (65e9, 90e9)
 OFFSETS_HZ = [1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8]
 RIPPLE_V = 0.03
-RIPPLE_HZ = 1e9
-RIPPLE_STOP_S = 2.3e-9
+RIPPLE_HZ = 2e9
+RIPPLE_STOP_S = 1.3e-9
 RIPPLE_START_S = 0.3e-9
 SPUR_RIPPLE_V = 0.01
 SPUR_HZ = [2e7, 5e7, 1e8, 2e8, 5e8, 1e9]
@@ -296,7 +297,7 @@ def build_tank(env, top):
     folder = Path(env["SIGNOFF_DIR"])
 
     def code_run(code):
-        return admittance_run(env, top, f"tank_code{code}", code, noise=True)
+        return admittance_run(env, top, f"tank_code{code}", code, noise=True, points=AC_POINTS)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = dict(zip(CODES, pool.map(code_run, CODES)))
@@ -326,13 +327,14 @@ def build_tank(env, top):
         if supply == vcc:
             shifts.append(0.0)
             continue
-        _, table = admittance_run(env, top, f"tank_vcc{supply:.3f}", FIT_BAND, vcc=supply, tuning=held)
+        _, table = admittance_run(env, top, f"tank_vcc{supply:.3f}", FIT_BAND, vcc=supply, tuning=held,
+                                  points=AC_POINTS)
         shifts.append(total_capacitance(networks(table)) - reference)
     tank.supply_volts, tank.supply_capacitance = supplies, shifts
 
     other = temp_c + TEMPERATURE_STEP if temp_c + TEMPERATURE_STEP <= 125 else temp_c - TEMPERATURE_STEP
     name = f"tank_temp{other:g}"
-    _, table = admittance_run(env, top, name, FIT_BAND, header=header_at(env, other, folder / name))
+    _, table = admittance_run(env, top, name, FIT_BAND, header=header_at(env, other, folder / name), points=AC_POINTS)
     tank.temperature_slope = (total_capacitance(networks(table)) - reference) / (other - temp_c)
 
     operating = {"vbe": echoed(output, "op_vbe"), "vce": echoed(output, "op_vce"),

@@ -16,7 +16,8 @@ FINAL_STOP_S = 10e-9
 # printed with the time its start-up is known to exceed, which lies past this limit
 STARTUP_LIMIT_NS = 5.0
 LOAD_OHM = 100.0
-FIGURES = ["freq_ghz", "t90_ns", "period_spread_pct", "pout_dbm", "power_mw", "inphase_db"]
+FIGURES = ["freq_ghz", "t90_ns", "period_spread_pct", "pout_dbm", "power_mw", "supply_ma", "inphase_db",
+           "hd2_outp_dbc", "hd3_dbc"]
 
 
 def inphase_db(time, output, common, start, stop):
@@ -28,6 +29,13 @@ def inphase_db(time, output, common, start, stop):
     if differential <= 0:
         raise MeasureError("no differential swing")
     return 20.0 * np.log10(max(np.std(common[keep]), 1e-12) / differential)
+
+
+def harmonic_dbc(time, signal, freq, order, cycles):
+    """Level of one harmonic against the fundamental over the final window."""
+    first = fundamental(time, signal, freq, FINAL_STOP_S, cycles)
+    harmonic = fundamental(time, signal, order * freq, FINAL_STOP_S, order * cycles)
+    return 20.0 * np.log10(max(harmonic, 1e-12) / first)
 
 
 def figures(path):
@@ -57,6 +65,10 @@ def figures(path):
         "pout_dbm": power_dbm(amplitude, LOAD_OHM),
         "inphase_db": inphase_db(time, output, common, FINAL_START_S, FINAL_STOP_S),
         "power_mw": power,
+        "supply_ma": -1000.0 * float(np.mean(waves["i(vvcc)"][keep])),
+        # the second harmonic is common to both pins, so it is taken on outp alone
+        "hd2_outp_dbc": harmonic_dbc(time, waves["v(outp)"], freq, 2, cycles),
+        "hd3_dbc": harmonic_dbc(time, output, freq, 3, cycles),
         "settled": settled,
     }
 

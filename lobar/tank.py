@@ -41,7 +41,7 @@ echo "op_vbe $&vbe"
 echo "op_vce $&vce"
 echo "op_vbase $&vbase"
 echo "op_voff $&voff"
-ac lin 1201 50g 110g
+ac lin {points} 50g 110g
 let vdiff = v(xdut.basep) - v(xdut.basen)
 let ytotal = 1 / vdiff
 let ycore = (i(v.xdut.vprobep) - i(v.xdut.vproben)) / vdiff
@@ -165,7 +165,7 @@ def resonance(freq, total, core):
     return fres, g_total, -g_core / g_load
 
 
-def admittance_run(env, top, name, code, iref=IREF_A, vcc=None, tuning=None, noise=False, header=None):
+def admittance_run(env, top, name, code, iref=IREF_A, vcc=None, tuning=None, noise=False, header=None, points=1201):
     """AC run of the whole circuit at its operating point: its printed output and the admittance table.
 
     The tuning pins default to Vtune = VCC/2 about a VCC/2 common level, and are held where given."""
@@ -175,7 +175,7 @@ def admittance_run(env, top, name, code, iref=IREF_A, vcc=None, tuning=None, noi
     pins = pin_drive(vcc, float(env["SIGNOFF_VDIG"]), code, vtunep, vtunen, iref=iref)
     folder = Path(env["SIGNOFF_DIR"]) / name
     deck = DECK.format(name=name, header=header or env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], top=top,
-                       pins=pins, noise=NOISE if noise else "")
+                       pins=pins, noise=NOISE if noise else "", points=points)
     output = ngspice(folder, deck)
     return output, read_admittance(folder / "tank.txt")
 

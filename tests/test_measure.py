@@ -124,6 +124,17 @@ def test_startup_figures_of_synthetic_output(tmp_path):
     assert values["power_mw"] == pytest.approx(90.0, rel=1e-6)
     assert values["vce_peak_v"] == pytest.approx(1.35, abs=1e-6)
     assert values["inphase_db"] < -100
+    assert values["supply_ma"] == pytest.approx(50.0, rel=1e-6)
+    assert values["hd3_dbc"] < -60
+
+
+def test_harmonics_of_a_known_tone():
+    time = uneven_grid(startup.FINAL_STOP_S, step=0.25e-12)
+    phase = 2 * np.pi * FREQ * time
+    signal = np.sin(phase) + 0.1 * np.sin(2 * phase) + 0.01 * np.sin(3 * phase)
+    cycles = int((startup.FINAL_STOP_S - startup.FINAL_START_S) * FREQ)
+    assert startup.harmonic_dbc(time, signal, FREQ, 2, cycles) == pytest.approx(-20.0, abs=0.1)
+    assert startup.harmonic_dbc(time, signal, FREQ, 3, cycles) == pytest.approx(-40.0, abs=0.3)
 
 
 def growing_start(path, stop):
