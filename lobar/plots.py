@@ -169,7 +169,7 @@ def pushing_plot(spec, target):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner in CORNERS:
         band, points, slope, nearest = supply_points(log_of(spec, "midtune", corner))
-        label = f"{corner}, band {band}, {slope:.2f} GHz/V" + (", nearest point" if nearest else "")
+        label = f"{corner}, band {band}, {slope:.2f} GHz/V" + (", nearest point to 76.5 GHz" if nearest else "")
         axis.plot(*zip(*points), marker=".", label=label)
     axis.set_xlabel("VCC (V)")
     axis.set_ylabel("frequency (GHz)")
