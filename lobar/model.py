@@ -42,6 +42,7 @@ SPUR_RIPPLE_V = 0.01
 SPUR_HZ = [2e7, 5e7, 1e8, 2e8, 5e8, 1e9]
 NARROW_BAND_BETA = 0.3
 WORKERS = 4
+LONG_STOP_S = 2.5e-9
 
 
 # tank at one base node
@@ -369,7 +370,10 @@ def transistor(job):
     point, name, env = job
     result = evaluate(simulate(point, name, env))
     if not result.oscillating:
-        raise MeasureError(f"{name}: not oscillating ({result.amplitude_v:.3f} V peak)")
+        # a point with little start-up margin can still be growing after the kick
+        result = evaluate(simulate(point, f"{name}_long", env, stop=LONG_STOP_S), stop=LONG_STOP_S)
+    if not result.oscillating:
+        raise MeasureError(f"{name}: not oscillating after {LONG_STOP_S * 1e9:g} ns ({result.amplitude_v:.3f} V peak)")
     return result
 
 
