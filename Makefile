@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run test pytest layout signoff pending plots clean venv crossings sweep-mismatch
+.PHONY: run test pytest layout signoff pending plots datasheet clean venv crossings sweep-mismatch
 
 venv: $(VENV)/installed
 
@@ -67,9 +67,13 @@ sweep-mismatch: venv layout
 	  || echo "exit $$? from signoff sim" >> runs/sweep_mismatch.txt
 	tail -n 5 runs/sweep_mismatch.txt
 
-# document plots from the last whole run
+# document plots and the datasheet's tables from the last whole run, which RUN names
 plots: venv
 	$(PYTHON) -m lobar.plots build/signoff/lobar doc
+
+datasheet: plots
+	@test -n "$(RUN)" || { echo "datasheet: name the run, make datasheet RUN=\"...\"" >&2; exit 1; }
+	$(PYTHON) -m lobar.datasheet build/signoff/lobar doc/datasheet_figures.rst "$(RUN)"
 
 clean:
 	rm -rf build

@@ -338,6 +338,14 @@ and lobar_tune from their extracted netlists. The whole-circuit benches are:
    * - loopgain
      - command
      - loop gain of the VBB, VCAS and VOFF loops of lobar_bias by double injection at codes 0 and 7
+   * - model
+     - command
+     - AC runs of the whole tank at every band code, at 1.71 and 1.89 V and at 25 C from the corner,
+       the lobar_tune C-V, .noise at every code and of the core HBT, then transistor points: three on
+       band 4 for the frequency correction, twelve judged in bands 0, 3 and 7, the pushing at the
+       model's mid-tune point and one run with a 30 mV, 2 GHz sine on VCC; prints the model's
+       frequency error with and without the correction, Leeson's phase noise estimate and the FM
+       spur (datasheet, "Model")
 
 The block benches (ft, tune_cv, bank, buffer, bias) drive one block through real source impedances.
 The bank bench takes the varactors alone from an instance whose bank units are shrunk through
