@@ -103,8 +103,10 @@ whole circuit with the drawn core and tune from their extraction and the bias an
 schematics. Model figures are estimates of the Python model (lobar/model.py), whose parameters come
 from block runs at the same corner. Phase noise is Leeson's estimate from the tank's loaded Q and the
 .noise run of the circuit at its operating point, because ngspice has no periodic noise analysis and
-its devices are silent in transient. The specification's limits and the figures that miss them are
-listed in README.md and signoff/pending.
+its devices are silent in transient. The transient benches integrate with a 0.5 ps largest step,
+which reads every frequency about 0.5% low (design notes, "Frequency error of the transient step").
+The specification's limits and the figures that miss them are listed in README.md and
+signoff/pending.
 
 .. include:: datasheet_figures.rst
 

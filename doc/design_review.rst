@@ -21,8 +21,9 @@ whole set with ``make signoff``.
      - R_E (46 ohm) directly on the emitter leg holds the tank Q near 2.4.
      - blocks phase noise
      - Each emitter reaches its rsil R_E through a 300 pH choke L_EE.
-     - ``tank`` bench (net conductance at every corner). A shorted choke does not stop the
-       oscillator (Design notes), so its effect waits for the model bench's loaded Q
+     - ``tank`` bench (net conductance at every corner). The model bench's phase noise estimate
+       (row phase_noise). Shorted chokes lower the swing and the frequency, and stop band 7 at
+       fast_hot (Design notes, "Planted model fault")
    * - R2
      - Varactors sized from a C-V change that the junction never sees, on the emitter leg.
      - blocks tuning
@@ -63,8 +64,10 @@ whole set with ``make signoff``.
    * - R9
      - Model frequency from AC and C-V runs alone differs by 2 to 5%.
      - risks model agreement
-     - A frequency correction fitted on three transient points. The model is not built yet.
-     - model bench, listed in signoff/pending
+     - A scale and a varactor share fitted at each corner on three transistor points of band 4, and
+       judged on twelve other points in bands 0, 3 and 7.
+     - ``model`` bench (row model_agreement), which prints the error with and without the correction;
+       planted fault collector_inductor_swap
    * - R10
      - A single varactor instance per side moves the frequency by about 1 GHz sigma.
      - minor

@@ -90,15 +90,98 @@ same seeded kick:
   post refuses a run whose window could show less. With the fault, the startup run at slow_cold on a
   patched copy printed 8.21 ns and failed the row, where the 9 and 9.5 ns runs left it unjudged.
 
+Frequency error of the transient step
+-------------------------------------
+
+Every transient bench runs trapezoidal integration with a 0.5 ps largest step, about 26 points per
+period. Trapezoidal integration keeps the amplitude of an LC oscillation but lowers its frequency by
+about (w h)^2 / 12, which is 0.5% at 77 GHz and 0.5 ps. Band 4 at Vtune = VCC/2 at tt read 76.04 GHz
+with the 0.5 ps step and 76.31 GHz with 0.25 ps (one sweep point of the whole run's deck, run twice),
+so the transistor frequencies of every bench read about 0.5% low (76.41 GHz extrapolated in h^2 from
+the two steps), and the swings and peak voltages are unchanged to 2 mV. A smaller step would double the cost of every transient and does not
+fit the 30-minute CI run. The bands' widths, overlaps and coverage margins move by the same fraction,
+and the model's frequency correction carries the same error, because it is fitted on these transistor
+points.
+
 Shorted emitter chokes do not stop the oscillator
 -------------------------------------------------
 
 The plan's review suggested a planted fault that shorts the emitter chokes. With both chokes entered
 as 300 fH the whole circuit still started in 3.8 ns at tt and drew 105 mW instead of 84 mW (``startup``
-on a patched copy), because the collector load and the divider leave enough negative conductance over
-the extra emitter loss. The choke's effect is on the loaded Q and so on phase noise, which the model
-bench will judge. The planted circuit fault is therefore a slow enable inverter, which the start-up row
-catches.
+on a patched copy of the first build), because the collector load and the divider leave enough
+negative conductance over the extra emitter loss. The planted start-up fault is therefore a slow
+enable inverter, which the start-up row catches. The model fault is under "Planted model fault".
+
+Planted model fault
+-------------------
+
+The model fault must move a model row past its limit while every transistor point still oscillates,
+because a bench that stops on a point gives no figure and a fault left unjudged is no catch. The phase
+noise estimate is -93 dBc/Hz at the three corners against the specification's -80 dBc/Hz. Leeson's
+formula needs the loaded Q 4.5 times lower, or the signal power 20 times lower, to lose those 13 dB,
+and with start ratios of 1.27 to 1.59 at code 7 the oscillator stops long before either. The fault
+therefore aims at model_agreement. Slips tried with the model bench on patched copies (extracted core
+and tune):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Model error after correction
+     - Phase noise at 1 MHz
+   * - emitter chokes 3 pH instead of 300 pH
+     - 0.97% at tt, 0.78% at slow_cold; at fast_hot band 7 does not oscillate
+     - -92.3 dBc/Hz at tt
+   * - emitter chokes 30 pH
+     - at fast_hot band 4 does not oscillate at Vtune = 0
+     - not measured
+   * - buffer gate inductors 78 pH, the gate resonance
+     - 0.27% at tt
+     - -92.0 dBc/Hz at tt
+   * - code-weighted legs switched in reverse bit order
+     - 0.24% at tt
+     - -95.1 dBc/Hz at tt
+   * - code-weighted legs three times too strong
+     - 0.49% at tt
+     - -95.6 dBc/Hz at tt
+   * - collector inductors 130 pH instead of 13 pH
+     - band 4 does not oscillate at tt
+     - not measured
+   * - collector inductors 31 pH instead of 13 pH
+     - 1.12% at tt, 0.96% at slow_cold, 1.76% at fast_hot
+     - -91.9 dBc/Hz at tt
+
+The model holds the core as one capacitance taken at 77 GHz, which stays true while the collector
+network resonates well above the band. With 31 pH the resonance comes down towards the band, so the
+core's susceptance changes across the bands and the three-point correction on band 4 no longer carries
+to bands 0 and 7. That slip, a digit swap of 13 pH, is the planted model fault (aimed at the model
+bench's model_agreement row). The shorted chokes do not load the model's loaded Q, which is the Q of
+the tank without the core, because the chokes and R_E sit behind the core's base leads. Their loss
+shows as a smaller negative conductance of the core, and so as a smaller swing and a lower frequency.
+
+Model against the transistors
+-----------------------------
+
+The AC model alone reads 1.4 to 4.0% high against the transistor points (``signoff sim
+signoff/lobar.toml model`` at each corner, before the planted fault was added). Two effects account
+for it, and the correction fitted on band 4 carries both. The oscillation's swing, and the transient's
+step by about 0.5% ("Frequency error of the transient step"), lower the frequency by 1.3 to 3.8% from
+the small-signal resonance, which the fitted scale (0.962 to 0.987) takes up. The
+varactors see a swing of about 0.25 V on their anodes, which flattens their C-V, so only about 80% of
+the small-signal change reaches the frequency (varactor share 0.795 to 0.806). After the correction
+the largest error over the twelve judged points was 0.23% at tt, 0.34% at slow_cold and 0.26% at
+fast_hot, each at the top of band 0.
+
+The plan's phase-noise budget assumed a loaded Q near 4.7 and a noise factor of 10 dB. The AC runs give
+a loaded Q of 6.8 to 9.8 for the tank without the core, at the mid-tune code or the nearest one, and
+the .noise runs a noise factor of 5.5 to 7.2 dB. Leeson's estimate is therefore -93 dBc/Hz at 1 MHz at
+every corner, which leaves out the noise that the core's switching folds onto the carrier. A periodic
+noise analysis would show that, and ngspice has none.
+
+The FM spur is predicted from the pushing that the transistors show at the model's mid-tune point. A
+30 mV, 2 GHz sine on VCC gave a sideband 3.2 to 9.3 dB below that prediction (-52.1 against -48.1 dBc
+at tt), with part of the deviation in quadrature, because the supply decoupling and the bias network
+already filter at 2 GHz. The prediction is therefore an upper bound at high ripple frequencies.
 
 Bias reference transistors in soft saturation
 ---------------------------------------------

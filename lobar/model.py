@@ -1,10 +1,4 @@
-"""LOBAR model: the tank at one base node, its oscillation frequency, Leeson's phase noise and the FM spur.
-
-Every parameter comes from block runs that the model bench makes at the corner it is run at, on the
-netlist that signoff hands it: AC runs of the whole tank with its bias network at every band code,
-the lobar_tune C-V from 0 V to VCC, a .noise run of the core at its operating point, and transistor
-transients for the frequency correction, the agreement, the pushing and one supply-ripple check.
-"""
+"""LOBAR model: the tank at one base node, its oscillation frequency, Leeson's phase noise and the FM spur."""
 
 import math
 import re
@@ -17,8 +11,8 @@ import numpy as np
 import skrf
 from scipy.optimize import brentq, least_squares
 
-from .measure import MeasureError, frequency_modulation, read_waves
-from .runner import NODES, Point, environment, evaluate, run_timed, simulate
+from .measure import MeasureError, frequency_modulation
+from .runner import Point, environment, evaluate, run_timed, simulate
 from .tank import admittance_run, core_sizes, echoed, ngspice, top_level
 from .tuning import nearest_band, pushing
 

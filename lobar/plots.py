@@ -178,30 +178,32 @@ def pushing_plot(spec, target):
     save(figure, target)
 
 
-def phase_noise_plot(spec, target):
+def log_plot(target, series, xlabel, ylabel, title):
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    for corner in CORNERS:
-        table = phase_noise(log_of(spec, "model", corner))
-        axis.semilogx(table[:, 0], table[:, 1], marker=".", label=corner)
-    axis.set_xlabel("offset (Hz)")
-    axis.set_ylabel("phase noise (dBc/Hz)")
-    axis.set_title("phase noise at mid-tune, model estimate (Leeson)", fontsize=10)
+    for label, x, y in series:
+        axis.semilogx(x, y, marker=".", label=label)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
     axis.grid(True, which="both", color="0.9")
     axis.legend(fontsize=7)
     save(figure, target)
+
+
+def phase_noise_plot(spec, target):
+    series = []
+    for corner in CORNERS:
+        table = phase_noise(log_of(spec, "model", corner))
+        series.append((corner, table[:, 0], table[:, 1]))
+    log_plot(target, series, "offset (Hz)", "phase noise (dBc/Hz)", "phase noise at mid-tune, model estimate (Leeson)")
 
 
 def fm_spur_plot(spec, target):
-    figure, axis = plt.subplots(figsize=(5, 3.2))
+    series = []
     for corner in CORNERS:
         table, ripple_mv = fm_spurs(log_of(spec, "model", corner))
-        axis.semilogx(table[:, 0], table[:, 2], marker=".", label=f"{corner}, {ripple_mv:g} mV on VCC")
-    axis.set_xlabel("ripple frequency (Hz)")
-    axis.set_ylabel("FM sideband (dBc)")
-    axis.set_title("FM sideband from supply ripple, model", fontsize=10)
-    axis.grid(True, which="both", color="0.9")
-    axis.legend(fontsize=7)
-    save(figure, target)
+        series.append((f"{corner}, {ripple_mv:g} mV on VCC", table[:, 0], table[:, 2]))
+    log_plot(target, series, "ripple frequency (Hz)", "FM sideband (dBc)", "FM sideband from supply ripple, model")
 
 
 def startup_envelope(spec, target):

@@ -105,15 +105,20 @@ Two longer runs are make targets outside CI, whose printed results are committed
 `make crossings` (the startup and sweep benches at the crossings of the specification's ranges that
 the three corners leave out) and `make sweep-mismatch` (the sweep on ten fixed seeds at tt).
 
+After a whole run, `make datasheet RUN="..."` draws the plots into doc/ and writes the datasheet's
+tables (doc/datasheet_figures.rst, a generated file) from build/signoff/lobar, with RUN naming the run
+in the file. The VCO model that a PLL designer can use in place of the transistors is lobar/model.py;
+doc/datasheet.rst describes it.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, the top level and the lumped inductor |
 | benches/ | ngspice decks: whole-circuit start-up and block benches |
-| lobar/ | measurement code and the sweep and mid-tune benches |
+| lobar/ | measurement code, the sweep, mid-tune, tank and model benches, the VCO model and the plot and datasheet generators |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases and planted faults in tests/faults |
 | layout/ | the KLayout script that draws lobar_core and lobar_tune |
 | runs/ | the crossings configuration and the recorded results of the longer runs |
-| doc/ | design description, review table, design notes and the layout picture |
+| doc/ | datasheet, design description, review table, design notes, plots and the layout picture |
