@@ -273,13 +273,20 @@ def flicker_corner(env, vbe, vce, nx, folder):
     """Offset below which the core HBT's collector noise density rises over twice its white level."""
     ngspice(folder, DEVICE_NOISE.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vbe=vbe,
                                         vce=vce, nx=nx))
+    return corner_of(folder / "noise.txt")
+
+
+def corner_of(path):
+    """Flicker corner from a table of frequency and noise density (per root Hz)."""
     try:
-        table = np.loadtxt(folder / "noise.txt")
+        table = np.loadtxt(path)
     except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {folder / 'noise.txt'}: {error}") from error
-    if table.ndim != 2 or table.shape[0] < 10:
-        raise MeasureError(f"{folder / 'noise.txt'}: too few rows")
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if table.ndim != 2 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: too few rows or values that are not finite")
     freq, density = table[:, 0], table[:, 1] ** 2
+    if not np.any((freq >= 1e8) & (freq <= 1e9)):
+        raise MeasureError(f"{path}: no points between 100 MHz and 1 GHz for the white level")
     white = np.median(density[(freq >= 1e8) & (freq <= 1e9)])
     above = np.nonzero(density > 2 * white)[0]
     return 0.0 if above.size == 0 else float(freq[above[-1]])

@@ -153,3 +153,30 @@ def test_tuning_for_a_target_inside_and_outside_the_bands():
 def test_correction_needs_points():
     with pytest.raises(MeasureError):
         model.fit_correction(synthetic_tank(), [(4, 0.9, 77e9)])
+
+
+def test_flicker_corner_of_a_known_density(tmp_path):
+    freq = np.logspace(3, 10, 71)
+    # white 1e-22 A^2/Hz, flicker 1e-17 / f: equal at 100 kHz, twice the white level there
+    density = 1e-22 + 1e-17 / freq
+    np.savetxt(tmp_path / "noise.txt", np.column_stack([freq, np.sqrt(density)]))
+    # the last point of ten per decade below the crossing
+    assert 1e5 / 10 ** 0.1 * 0.999 < model.corner_of(tmp_path / "noise.txt") < 1e5
+
+
+@pytest.mark.parametrize("text", ["", "1e3 2e-11\n1e4 nan\n", "frequency noise\n1e3 2e-11\n"])
+def test_flicker_corner_fails_on_bad_tables(tmp_path, text):
+    (tmp_path / "noise.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        model.corner_of(tmp_path / "noise.txt")
+    with pytest.raises(MeasureError):
+        model.corner_of(tmp_path / "missing.txt")
+
+
+def test_noise_density_needs_both_figures():
+    output = "noise_v_rthz 3.0e-09\nzdiff_77 120.0\n"
+    assert model.noise_density(output) == pytest.approx(2 * (3.0e-9 / 120.0) ** 2)
+    with pytest.raises(MeasureError):
+        model.noise_density("noise_v_rthz 3.0e-09\n")
+    with pytest.raises(MeasureError):
+        model.noise_density("noise_v_rthz garbled\nzdiff_77 120.0\n")
