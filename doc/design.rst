@@ -364,9 +364,10 @@ with bcs resistors, ff at 125 C and 1.71 V, ss at 125 C and 1.71 V, ff at -40 C 
 ff transistors against the opposite passives), and ``make sweep-mismatch`` runs the sweep on ten
 fixed seeds at tt.
 
-The sweep on ten seeds at tt (runs/sweep_mismatch.txt, recorded before the tune was redrawn and before the IREF pull-down fix) keeps every band oscillating, with a peak VCE
-of 1.38 to 1.47 V, a forward B-C voltage of 0.08 to 0.16 V and an overlap of 0.54 to 0.59 GHz. Its
-coverage margin is -0.18 to -0.04 GHz.
+The sweep on ten seeds at tt (runs/sweep_mismatch.txt, with the redrawn tune and the 1.0 ns kicked
+points) keeps every band oscillating, with a peak VCE of 1.38 to 1.46 V, a forward B-C voltage of 0.08
+to 0.16 V, a swing spread of 7.4 to 10.2% and an overlap of 0.57 to 0.65 GHz. Its coverage margin is
+-0.17 to +0.002 GHz.
 
 The crossings were run once on the extracted core and tune (runs/crossings), with a 9 ns startup deck measured from 7 to 9 ns. Start-up takes 1.74 to
 4.38 ns at five of them. At ss, 125 C and 1.71 V the oscillation grows only after about 5 ns and

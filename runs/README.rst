@@ -23,5 +23,6 @@ failures included. They are not edited by hand.
        1.5 ns (the points now start from a 20 fC kick and run 1.0 ns)
    * - sweep_mismatch.txt
      - ``make sweep-mismatch``
-     - what ``signoff sim signoff/lobar.toml sweep --corner tt --samples 10`` printed, ten fixed seeds;
-       the recorded file predates the redrawn tune and the IREF pull-down fix
+     - what ``signoff sim signoff/lobar.toml sweep --corner tt --samples 10`` printed, ten fixed seeds,
+       with the redrawn tune and the sweep's 1.0 ns kicked points; signoff sim ends with exit 1 because
+       the tuning_coverage row is missed
