@@ -180,55 +180,15 @@ Band plan
 ---------
 
 Band code 0 is the highest band. Each band is measured over seven tuning points from 0 V to VCC,
-every point from its own EN-high operating point (``sweep``, extracted core and tune). Band edges in
-GHz:
+every point from its own EN-high operating point (``sweep``, extracted core and tune). The band edges
+at every corner are the first table of the datasheet (doc/datasheet.rst), generated from the whole run.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - tt
-     - slow_cold
-     - fast_hot
-   * - 0
-     - 76.88 to 77.90
-     - 74.47 to 75.36
-     - 79.42 to 80.75
-   * - 1
-     - 76.51 to 77.50
-     - 74.20 to 75.06
-     - 79.05 to 80.35
-   * - 2
-     - 76.14 to 77.11
-     - 73.92 to 74.76
-     - 78.67 to 79.94
-   * - 3
-     - 75.81 to 76.75
-     - 73.69 to 74.51
-     - 78.35 to 79.58
-   * - 4
-     - 75.50 to 76.42
-     - 73.46 to 74.27
-     - 78.05 to 79.25
-   * - 5
-     - 75.22 to 76.11
-     - 73.27 to 74.06
-     - 77.77 to 78.94
-   * - 6
-     - 74.92 to 75.79
-     - 73.06 to 73.83
-     - 77.47 to 78.61
-   * - 7
-     - 74.67 to 75.52
-     - 72.89 to 73.64
-     - 77.22 to 78.34
-
-The bands span 4.3% at tt and overlap by at least 0.56 GHz at every corner, but after extraction most
-bands are narrower than the 1 GHz window, so the window lies inside one band at no corner (coverage
-margin -0.14 GHz at tt, -1.64 GHz at slow_cold and -1.22 GHz at fast_hot). The schematic with
-estimated wiring spanned 7.7% at tt. The corners move the bands by about -3% and +3.4%. Widening the
-span costs start-up margin at code 7 (Design notes), and the tune's extracted anode wiring takes
-about a quarter of the varactor's change.
+The bands span 74.55 to 77.83 GHz (4.4%) at tt and overlap by at least 0.60 GHz at every corner, but
+after extraction most bands are narrower than the 1 GHz window, so the window lies inside one band at
+no corner (coverage margin -0.01 GHz at tt, -1.69 GHz at slow_cold and -1.05 GHz at fast_hot, in the
+whole run of commit e3c9339). The schematic with estimated wiring spanned 7.7% at tt. The corners move
+the bands by about -3% and +3.4%. Widening the span costs start-up margin at code 7 (Design notes), and
+the tune's extracted anode wiring takes about a quarter of the varactor's change.
 
 Bias and enable
 ---------------
@@ -412,10 +372,12 @@ follower"). Every band oscillates at every other crossing. The misses, all liste
 CPU budget
 ----------
 
-The extracted core and tune make the whole circuit about 1.5 times slower than the schematic. A
-sweep point costs about 25 to 30 s of one core, so the sweep takes about 25 CPU-minutes per corner
-and runs four points at a time. The tune_cv deck, with six extracted tune instances, takes about
-2.5 minutes per corner. Two runs of ``.ci/run`` from fresh clones on 8 cores took 21 and 29 minutes
-(144 and 196 CPU-minutes for the same work), of which startup took 72 to 102 CPU-minutes and the sweep
-62 to 81. ``.ci/run`` prints the CPU time of every bench after the run (``python3 -m
-lobar.cputime build/signoff/lobar``), and no single ngspice run comes near the 15-minute limit.
+The extracted core and tune make the whole circuit about 1.5 times slower than the schematic. A sweep
+point of 1.0 ns costs about 17 s of one core when the machine is otherwise idle, so the sweep takes
+about 16 CPU-minutes per corner and runs four points at a time. A 10 ns startup run costs about 2.5
+CPU-minutes, and the model bench about 6.5 CPU-minutes per corner, most of it in its 19 transistor
+points. The whole run of ``.ci/run`` from a fresh clone of commit e3c9339 took 27.5 minutes on 8 cores
+(182 CPU-minutes), of which the spec stage took 21.5 minutes and the two planted faults 5 minutes. The
+run before the model bench took 26.5 minutes. ``.ci/run`` prints the CPU time of every bench after the
+run (``python3 -m lobar.cputime build/signoff/lobar``; the times grow when more runs share the cores
+than there are cores), and no single ngspice run comes near the 15-minute limit.

@@ -90,6 +90,12 @@ same seeded kick:
   post refuses a run whose window could show less. With the fault, the startup run at slow_cold on a
   patched copy printed 8.21 ns and failed the row, where the 9 and 9.5 ns runs left it unjudged.
 
+The whole CI run then took 26.5 minutes (fresh clone of commit c2d7d91). The tune_cv deck now
+measures four periods after two from its operating point (the same figures to five digits as ten and
+ten, in a third of the time), and the mid-tune bench no longer repeats its run at the corner's own
+supply. With the model bench and its planted fault added, the whole run took 27.5 minutes (commit
+e3c9339).
+
 Frequency error of the transient step
 -------------------------------------
 

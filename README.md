@@ -30,58 +30,66 @@ current at the lossier band codes so that the tank swing holds, and a MOS-HBT ca
 
 ## Results
 
-The core (lobar_core) and the tuning block (lobar_tune) are drawn, and every figure of the whole
-circuit below comes from their capacitance-only extraction; the bias and the buffer are schematics.
-Each row names its bench, and every figure comes from the whole `signoff run signoff/lobar.toml` that
-`.ci/run` made from a fresh clone of the commit that added the layout's extraction to this table (21
-minutes, 144 CPU-minutes on 8 cores). One bench at one corner is `signoff sim signoff/lobar.toml BENCH
---corner CORNER`. The specification's limits are in signoff/lobar.limits.toml. Rows that are not met
-are listed, with their reasons, in signoff/pending.
+The core (lobar_core) and the tuning block (lobar_tune) are drawn. Every whole-circuit figure below
+comes from their capacitance-only extraction with the bias and the buffer as schematics (source
+"extracted"), a block bench on a schematic block is marked "schematic", and the Python model's
+estimates "model". Every figure comes from the whole `signoff run signoff/lobar.toml` that `.ci/run`
+made from a fresh clone of commit e3c9339 (27.5 minutes, 182 CPU-minutes on 8 cores). One bench at
+one corner is `signoff sim signoff/lobar.toml BENCH --corner CORNER`. The specification's limits are
+in signoff/lobar.limits.toml, and the rows that are not met are listed with their reasons in
+signoff/pending. The transient benches read every frequency about 0.5% low because of their 0.5 ps
+step (doc/notes.rst, "Frequency error of the transient step").
 
-| Row | Limit | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| Start-up, EN to 90% amplitude (band 4) | at most 5 ns | 2.30 ns | 3.78 ns | 1.81 ns | startup |
-| Start-up over 10 mismatch seeds | at most 5 ns | 2.23 to 2.34 ns | | | startup |
-| Start-up at band codes 0 and 7, Vtune 0 V (project) | at most 5 ns | 2.22, 2.77 ns | 3.40, 4.01 ns | 1.86, 2.10 ns | startup |
-| Clean period, spread of settled periods | at most 1% | 0.13% | 0.08% | 0.22% | startup |
-| Frequency at band 4, Vtune = VCC/2 | | 76.13 GHz | 73.98 GHz | 78.93 GHz | startup |
-| Output power at band 4 | | 1.70 dBm | 0.32 dBm | 2.27 dBm | startup |
-| Output power over 10 mismatch seeds | at least -3 dBm | 1.40 to 2.04 dBm | | | startup |
-| Supply power | at most 130 mW | 65.6 mW | 59.7 mW | 71.3 mW | startup |
-| In-phase against differential swing, codes 0 and 7 (project) | at most -6 dB | -11.5, -12.1 dB | -12.6, -15.6 dB | -11.4, -11.0 dB | startup |
-| Best band's margin over 76 to 77 GHz | at least 0 GHz | -0.14 GHz | -1.65 GHz | -1.22 GHz | sweep |
-| Band span, codes 7 to 0 | | 74.67 to 77.90 GHz | 72.88 to 75.35 GHz | 77.22 to 80.75 GHz | sweep |
-| Least overlap of adjacent bands | at least 0.5 GHz (project 1.0) | 0.58 GHz | 0.56 GHz | 0.85 GHz | sweep |
-| Bands oscillating at every tuning point | 8 | 8 | 8 | 8 | sweep |
-| Peak VCE of core and buffer HBTs | at most 1.6 V | 1.39 V | 1.31 V | 1.57 V | sweep |
-| Peak forward B-C voltage of the core (project) | at most 0.2 V | 0.11 V | 0.13 V | 0.12 V | sweep |
-| Base swing spread over bands and tuning (project) | at most 30% | 6.5% | 20.6% | 17.5% | sweep |
-| One band over 76 to 81 GHz (stretch) | at least 0 GHz | -3.10 GHz | | | sweep |
-| Pushing at mid-tune, largest step | at most 1 GHz/V | 0.53 GHz/V | no mid-tune (0.44 GHz/V at 75.4 GHz) | no mid-tune (1.23 GHz/V at 77.2 GHz) | midtune |
-| Output power at mid-tune | at least -3 dBm | 1.49 dBm | no mid-tune (-0.36 dBm) | no mid-tune (2.65 dBm) | midtune |
-| Core against tank loss at code 7 (project) | at least 1.5 | 1.47 | 1.28 | 1.60 | tank |
-| k = (C1 + C_BE) / C_BE (project) | at least 2 | 3.33 | 3.69 | 3.11 | tank |
-| Resonance change for 10% more core current (project) | at most 0.3% | 0.27% | 0.18% | 0.33% | tank |
-| Varactor change, 0 V to VCC (project) | at least 8% | 8.59% | 7.68% | 10.76% | tune_cv |
-| Bias loops, least phase margin (project) | at least 45 deg | 52.7 deg | 54.9 deg | 54.5 deg | loopgain (schematic) |
-| Phase noise at 1 MHz | at most -80 dBc/Hz | not built | | | model |
-| Model frequency error | at most 1% | not built | | | model |
+| Row | Limit | tt | slow_cold | fast_hot | Bench | Source |
+|---|---|---|---|---|---|---|
+| Start-up, EN to 90% amplitude (band 4) | at most 5 ns | 2.30 ns | 3.59 ns | 2.01 ns | startup | extracted |
+| Start-up over 10 mismatch seeds | at most 5 ns | 2.20 to 2.39 ns (10) |  |  | startup | extracted |
+| Start-up at band codes 0 and 7, Vtune 0 V (project) | at most 5 ns | 2.56, 2.69 ns | 3.35, 3.82 ns | 2.58, 2.62 ns | startup | extracted |
+| Clean period, spread of settled periods | at most 1% (tt) | 0.16% | 0.12% | 0.24% | startup | extracted |
+| Frequency at band 4, Vtune = VCC/2 |  | 76.02 GHz | 73.87 GHz | 78.80 GHz | startup | extracted |
+| Output power at band 4 |  | 1.68 dBm | 0.65 dBm | 2.21 dBm | startup | extracted |
+| Output power over 10 mismatch seeds | at least -3 dBm | 1.37 to 1.98 dBm (10) |  |  | startup | extracted |
+| Supply power at band 4 | at most 130 mW (tt) | 66.1 mW | 62.0 mW | 71.4 mW | startup | extracted |
+| Supply current at band 4 |  | 36.7 mA | 36.2 mA | 37.8 mA | startup | extracted |
+| Second harmonic at OUTP, third harmonic differential |  | -5.8, -26.9 dBc | -7.8, -48.8 dBc | -5.2, -20.1 dBc | startup | extracted |
+| In-phase against differential swing, codes 0 and 7 (project) | at most -6 dB | -11.5, -12.1 dB | -12.7, -15.8 dB | -11.4, -11.0 dB | startup | extracted |
+| Best band's margin over 76 to 77 GHz | at least 0 GHz | -0.01 GHz | -1.69 GHz | -1.05 GHz | sweep | extracted |
+| Band span, codes 7 to 0 |  | 74.55 to 77.83 GHz | 72.81 to 75.31 GHz | 77.05 to 80.63 GHz | sweep | extracted |
+| Least overlap of adjacent bands | at least 0.5 GHz (project 1.0) | 0.62 GHz | 0.60 GHz | 0.92 GHz | sweep | extracted |
+| Bands oscillating at every tuning point | 8 | 8 | 8 | 8 | sweep | extracted |
+| Peak VCE of core and buffer HBTs | at most 1.6 V | 1.39 V | 1.31 V | 1.57 V | sweep | extracted |
+| Peak forward B-C voltage of the core (project) | at most 0.2 V | 0.11 V | 0.13 V | 0.12 V | sweep | extracted |
+| Base swing spread over bands and tuning (project) | at most 30% | 6.8% | 20.9% | 19.2% | sweep | extracted |
+| One band over 76 to 81 GHz (stretch) | at least 0 GHz | -3.17 GHz |  |  | sweep | extracted |
+| Pushing at mid-tune, largest step | at most 1 GHz/V | 0.61 GHz/V | no mid-tune (0.43 GHz/V at 75.3 GHz) | no mid-tune (1.15 GHz/V at 77.0 GHz) | midtune | extracted |
+| Output power at mid-tune | at least -3 dBm | 1.48 dBm | no mid-tune (-0.41 dBm) | no mid-tune (2.55 dBm) | midtune | extracted |
+| Phase noise at 1 MHz, Leeson's estimate | at most -80 dBc/Hz (stretch -87) | -93.3 dBc/Hz | -93.3 dBc/Hz | -93.3 dBc/Hz | model | model |
+| Model frequency error after its correction | at most 1% | 0.23% | 0.34% | 0.26% | model | model against extracted |
+| Model frequency error without the correction | | 2.82% | 1.41% | 4.04% | model | model against extracted |
+| Core against tank loss at code 7 (project) | at least 1.5 | 1.46 | 1.27 | 1.59 | tank | extracted |
+| k = (C1 + C_BE) / C_BE (project) | at least 2 | 3.33 | 3.69 | 3.11 | tank | extracted |
+| Resonance change for 10% more core current (project) | at most 0.3% | 0.27% | 0.18% | 0.33% | tank | extracted |
+| Varactor change, 0 V to VCC (project) | at least 8% | 9.20% | 8.21% | 11.61% | tune_cv | extracted |
+| Bias loops, least phase margin (project) | at least 45 deg | 53.9 deg | 56.2 deg | 55.8 deg | loopgain | schematic |
+| Bias current (project) | at most 2 mA | 1.89 mA | 1.70 mA | 1.98 mA | bias | schematic |
+| Buffer output power (stretch) | at least 0 dBm | 3.86 dBm | 4.16 dBm | 2.84 dBm | buffer | schematic |
 
-No band reaches 76.5 GHz at slow_cold or fast_hot, so those corners have no mid-tune point; the
-midtune bench prints no figure there and reports the nearest point. The drawn cells pass the kit's
-DRC and LVS (`signoff run signoff/lobar_core.toml`, `signoff run signoff/lobar_tune.toml`). The
-design, its band edges at every corner and the layout are described in doc/design.rst, and the
-trade-offs behind the unmet rows in doc/notes.rst.
+No band reaches 76.5 GHz at slow_cold or fast_hot, so those corners have no mid-tune point. The
+midtune bench prints no figure there and reports the nearest point, and the model's phase noise there
+is given at its nearest point. The drawn cells pass the kit's DRC and LVS (`signoff run
+signoff/lobar_core.toml`, `signoff run signoff/lobar_tune.toml`). The datasheet (doc/datasheet.rst)
+holds the band edges at every corner, K_VCO, the harmonics and the model. The design is described in
+doc/design.rst, and the trade-offs behind the unmet rows in doc/notes.rst.
 
 ![Frequency against Vtune for every band at the three corners](doc/sweep_bands.png)
 
-![Differential output amplitude after enable at tt](doc/startup_tt.png)
+![Phase noise against offset, model estimate](doc/phase_noise.png)
 
 ![Layout of lobar_core above lobar_tune](doc/layout.png)
 
-The first two plots are generated by `make plots` (`python3 -m lobar.plots build/signoff/lobar doc`)
-from the sweep and startup runs of the same whole run; the layout picture by `klayout -zz -rd
-png=doc/layout.png -r layout/lobar_layout.py`.
+The plots in doc/ are generated by `make datasheet` (`python3 -m lobar.plots build/signoff/lobar doc`)
+from the same whole run, and the layout picture by `klayout -zz -rd png=doc/layout.png -r
+layout/lobar_layout.py`.
 
 ## Use
 
