@@ -149,8 +149,8 @@ A sine of amplitude V_r at f_r on VCC gives narrow-band FM with beta = K_push V_
 sideband lies at 20 log10(beta / 2) below the carrier. The plot uses the pushing that the model bench
 measures on the transistors at its mid-tune point. That bench also runs the transistors with a 30 mV,
 2 GHz sine on VCC and prints the sideband that it measures beside the model's. At 2 GHz the on-chip
-decoupling already lowers the sideband by a few dB, so the model's figure is an upper bound at high
-ripple frequencies.
+decoupling and the bias network already lower the sideband by 3 to 9 dB, so the model's figure is an
+upper bound at high ripple frequencies.
 
 Model
 -----
