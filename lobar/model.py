@@ -297,12 +297,23 @@ def build_tank(env, top):
     vcc = float(env["SIGNOFF_VDD"])
     temp_c = corner_temperature(env["SIGNOFF_HEADER"])
     folder = Path(env["SIGNOFF_DIR"])
+    held = (0.75 * vcc, 0.25 * vcc)
+    supplies = sorted(set([SUPPLIES[0], SUPPLIES[-1], vcc]))
+    other = temp_c + TEMPERATURE_STEP if temp_c + TEMPERATURE_STEP <= 125 else temp_c - TEMPERATURE_STEP
 
-    def code_run(code):
-        return admittance_run(env, top, f"tank_code{code}", code, noise=True, points=AC_POINTS)
+    # every code, then the fit band at the other supplies and temperature, with the tuning pins held
+    jobs = [(f"tank_code{code}", code, {"noise": True}) for code in CODES]
+    jobs += [(f"tank_vcc{supply:.3f}", FIT_BAND, {"vcc": supply, "tuning": held}) for supply in supplies if supply != vcc]
+    name = f"tank_temp{other:g}"
+    jobs.append((name, FIT_BAND, {"header": header_at(env, other, folder / name)}))
+
+    def run(job):
+        name, code, options = job
+        return admittance_run(env, top, name, code, points=AC_POINTS, **options)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = dict(zip(CODES, pool.map(code_run, CODES)))
+        results = list(pool.map(run, jobs))
+    runs = dict(zip(CODES, results[:len(CODES)]))
     codes = {code: networks(table) for code, (_, table) in runs.items()}
 
     output = runs[FIT_BAND][0]
@@ -320,24 +331,12 @@ def build_tank(env, top):
     tank = Tank(inductance=inductance, core=core, fixed=fixed, bank=bank, varactor_volts=volts, varactor=varactor,
                 varactor_mid=varactor_mid, vcc=vcc, temp_c=temp_c, codes=codes)
 
-    # supply and temperature, at the fit band with the tuning pins held
-    held = (0.75 * vcc, 0.25 * vcc)
     reference = total_capacitance(codes[FIT_BAND])
-    supplies = sorted(set([SUPPLIES[0], SUPPLIES[-1], vcc]))
-    shifts = []
-    for supply in supplies:
-        if supply == vcc:
-            shifts.append(0.0)
-            continue
-        _, table = admittance_run(env, top, f"tank_vcc{supply:.3f}", FIT_BAND, vcc=supply, tuning=held,
-                                  points=AC_POINTS)
-        shifts.append(total_capacitance(networks(table)) - reference)
-    tank.supply_volts, tank.supply_capacitance = supplies, shifts
-
-    other = temp_c + TEMPERATURE_STEP if temp_c + TEMPERATURE_STEP <= 125 else temp_c - TEMPERATURE_STEP
-    name = f"tank_temp{other:g}"
-    _, table = admittance_run(env, top, name, FIT_BAND, header=header_at(env, other, folder / name), points=AC_POINTS)
-    tank.temperature_slope = (total_capacitance(networks(table)) - reference) / (other - temp_c)
+    shifted = iter(results[len(CODES):])
+    tank.supply_volts = supplies
+    tank.supply_capacitance = [0.0 if supply == vcc else total_capacitance(networks(next(shifted)[1])) - reference
+                               for supply in supplies]
+    tank.temperature_slope = (total_capacitance(networks(next(shifted)[1])) - reference) / (other - temp_c)
 
     operating = {"vbe": echoed(output, "op_vbe"), "vce": echoed(output, "op_vce"),
                  "noise": {code: noise_density(run[0]) for code, run in runs.items()}}
@@ -425,8 +424,11 @@ def main():
     # mid-tune point and its pushing, from the transistors
     band, vtune, reached = tuning_for(tank, TARGET_GHZ * 1e9, correction, vcc)
     supply_jobs = [(tuned(band, vtune, vcc, supply), f"supply{index}", env) for index, supply in enumerate(SUPPLIES)]
+    ripple_point = tuned(band, vtune, vcc, vcc, RIPPLE_V, RIPPLE_HZ)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        ripple = pool.submit(ripple_index, ripple_point, env)
         supply_results = list(pool.map(transistor, supply_jobs))
+        _, in_phase, quadrature = ripple.result()
     k_push = 1e9 * pushing(SUPPLIES, [result.freq_ghz for result in supply_results])
     at_corner = min(zip(SUPPLIES, supply_results), key=lambda item: abs(item[0] - vcc))[1]
     f0 = at_corner.freq_ghz * 1e9
@@ -459,8 +461,6 @@ def main():
         beta = fm_index(k_push, SPUR_RIPPLE_V, ripple_hz)
         if beta <= NARROW_BAND_BETA:
             print(f"spur ripple {ripple_hz:.0e} Hz: beta {beta:.5f}, sideband {fm_sideband_dbc(beta):.2f} dBc")
-    ripple_point = tuned(band, vtune, vcc, vcc, RIPPLE_V, RIPPLE_HZ)
-    _, in_phase, quadrature = ripple_index(ripple_point, env)
     measured_beta = math.hypot(in_phase, quadrature)
     predicted = fm_index(k_push, RIPPLE_V, RIPPLE_HZ)
     print(f"ripple {RIPPLE_V * 1e3:.0f} mV at {RIPPLE_HZ / 1e9:g} GHz on VCC, transistors: beta {in_phase:+.5f} in phase, "
