@@ -186,7 +186,7 @@ at every corner are the first table of the datasheet (doc/datasheet.rst), genera
 The bands span 74.55 to 77.83 GHz (4.4%) at tt and overlap by at least 0.60 GHz at every corner, but
 after extraction most bands are narrower than the 1 GHz window, so the window lies inside one band at
 no corner (coverage margin -0.01 GHz at tt, -1.69 GHz at slow_cold and -1.05 GHz at fast_hot, in the
-whole run of commit e3c9339). The schematic with estimated wiring spanned 7.7% at tt. The corners move
+whole run of commit a712fd3). The schematic with estimated wiring spanned 7.7% at tt. The corners move
 the bands by about -3% and +3.4%. Widening the span costs start-up margin at code 7 (Design notes), and
 the tune's extracted anode wiring takes about a quarter of the varactor's change.
 
@@ -376,8 +376,11 @@ The extracted core and tune make the whole circuit about 1.5 times slower than t
 point of 1.0 ns costs about 17 s of one core when the machine is otherwise idle, so the sweep takes
 about 16 CPU-minutes per corner and runs four points at a time. A 10 ns startup run costs about 2.5
 CPU-minutes, and the model bench about 6.5 CPU-minutes per corner, most of it in its 19 transistor
-points. The whole run of ``.ci/run`` from a fresh clone of commit e3c9339 took 27.5 minutes on 8 cores
-(182 CPU-minutes), of which the spec stage took 21.5 minutes and the two planted faults 5 minutes. The
-run before the model bench took 26.5 minutes. ``.ci/run`` prints the CPU time of every bench after the
+points. Whole runs of ``.ci/run`` from fresh clones of commits e3c9339, d3b2580 and a712fd3 took 27.5,
+28.9 and 28.9 minutes on 8 cores (177 to 182 CPU-minutes), of which the spec stage took 21.5 to 22.6
+minutes and the two planted faults, which run one after the other, 5 minutes. The run before the model
+bench took 26.5 minutes. That leaves about one minute under the 30-minute limit. The next saving would
+be sweep, mid-tune and model points of 0.8 ns, because the points tried reach their full swing within
+0.3 ns of the kick. ``.ci/run`` prints the CPU time of every bench after the
 run (``python3 -m lobar.cputime build/signoff/lobar``; the times grow when more runs share the cores
 than there are cores), and no single ngspice run comes near the 15-minute limit.

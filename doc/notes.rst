@@ -94,7 +94,7 @@ The whole CI run then took 26.5 minutes (fresh clone of commit c2d7d91). The tun
 measures four periods after two from its operating point (the same figures to five digits as ten and
 ten, in a third of the time), and the mid-tune bench no longer repeats its run at the corner's own
 supply. With the model bench and its planted fault added, the whole run took 27.5 minutes (commit
-e3c9339).
+e3c9339), and two later runs of the same work took 28.9 minutes each (d3b2580 and a712fd3).
 
 Frequency error of the transient step
 -------------------------------------

@@ -34,7 +34,8 @@ The core (lobar_core) and the tuning block (lobar_tune) are drawn. Every whole-c
 comes from their capacitance-only extraction with the bias and the buffer as schematics (source
 "extracted"), a block bench on a schematic block is marked "schematic", and the Python model's
 estimates "model". Every figure comes from the whole `signoff run signoff/lobar.toml` that `.ci/run`
-made from a fresh clone of commit e3c9339 (27.5 minutes, 182 CPU-minutes on 8 cores). One bench at
+made from a fresh clone of commit a712fd3 (28.9 minutes, 178 CPU-minutes on 8 cores), and the runs of
+e3c9339 and d3b2580 printed the same figures. One bench at
 one corner is `signoff sim signoff/lobar.toml BENCH --corner CORNER`. The specification's limits are
 in signoff/lobar.limits.toml, and the rows that are not met are listed with their reasons in
 signoff/pending. The transient benches read every frequency about 0.5% low because of their 0.5 ps
