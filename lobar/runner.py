@@ -17,9 +17,9 @@ MEASURE_S = 0.3e-9
 NGSPICE_TIMEOUT_S = 900
 
 # differential kick into the bases at the start: 5 mA for 4 ps, 20 fC, puts about 0.1 V on the
-# tank, so every point is at its full swing by 0.3 ns. Grown from tank noise alone, band code 7
-# at slow_cold took 1 ns to reach it; with the kick the frequency and peak voltages of the last
-# 0.3 ns moved by at most 0.05 GHz and 3 mV against a noise-started 1.5 ns run
+# tank, and every point tried was at its full swing by 0.3 ns. Grown from tank noise alone, band
+# code 7 at slow_cold took 1 ns to reach it. With the kick the frequency and peak voltages of the
+# last 0.3 ns moved by at most 0.05 GHz and 4 mV against a noise-started 1.5 ns run
 KICK_A = 5e-3
 KICK_S = 4e-12
 
