@@ -26,7 +26,7 @@ rload outp outn 100
 
 xdut vcc 0 iref en band2 band1 band0 vtunep vtunen outp outn lobar
 
-* tank noise held for 5 ps: 28.9 pA/rtHz at 77 GHz from the tank bench's .noise at tt
+* tank noise held for 5 ps: about 29 pA/rtHz at 77 GHz from the tank bench's .noise at tt (28.5 in the last whole run)
 itank 0 xdut.basep dc 0 trrandom(2 5p 0 12u 0)
 .save v(outp) v(outn) v(vccs) i(vvcc) v(xdut.colp) v(xdut.coln) v(xdut.emitp) v(xdut.emitn) v(xdut.xbuffer.dp) v(xdut.xbuffer.dn) v(xdut.basep) v(xdut.basen) v(xdut.rep)
 

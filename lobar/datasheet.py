@@ -20,6 +20,8 @@ FIGURE = re.compile(rf"([a-z][a-z0-9_]*) = ({NUMBER})")
 EDGES = re.compile(rf"band (\d): ({NUMBER}) to ({NUMBER}) GHz, base swing ({NUMBER}) to ({NUMBER}) V")
 BEST = re.compile(r"best band for 76 to 77 GHz: (\d)")
 MIDTUNE = re.compile(rf"mid-tune at band (\d), vtune ({NUMBER}) V: ({NUMBER}) GHz, ({NUMBER}) GHz from 76\.5 GHz")
+MODEL_MIDTUNE = re.compile(rf"mid-tune from the model: band (\d), vtune ({NUMBER}) V, model ({NUMBER}) GHz, "
+                           rf"transistors ({NUMBER}) GHz(, no band reaches 76\.5 GHz)?")
 OUT_OF_REACH = re.compile(rf"midtune: {NEAREST.pattern} and the output power ({NUMBER}) dBm")
 NOT_SETTLED = "output not settled"
 
@@ -161,6 +163,14 @@ def band_table(spec):
     return list_table(caption, ["Band code"] + CORNERS, rows)
 
 
+def phase_noise_cell(spec, corner):
+    """Phase noise at mid-tune, marked where the model's nearest point stands in for 76.5 GHz."""
+    log = log_of(spec, "model", corner)
+    point = last_fields(log, "mid-tune from the model", MODEL_MIDTUNE)
+    cell = f"{figure(log, 'pn_1mhz_dbc_hz'):.1f}"
+    return cell + (f" (nearest point, {float(point[3]):.2f} GHz)" if point[4] else "")
+
+
 def main_rows():
     """Label, bench and cell of every row of the main table."""
     def startup(run, name, digits):
@@ -182,7 +192,7 @@ def main_rows():
         ("Pushing at mid-tune (GHz/V)", "midtune", lambda spec, corner: midtune_cells(spec, corner)[1]),
         ("Peak VCE over the sweep (V)", "sweep",
          lambda spec, corner: figure_or_reason(log_of(spec, "sweep", corner), "vce_peak_v", "peak VCE", 3)),
-        ("Phase noise at 1 MHz (dBc/Hz)", "model", model("pn_1mhz_dbc_hz", 1)),
+        ("Phase noise at 1 MHz (dBc/Hz)", "model", phase_noise_cell),
         ("Loaded Q", "model", model("loaded_q", 2)),
         ("Noise factor (dB)", "model", model("noise_factor_db", 2)),
         ("Model frequency error, corrected (%)", "model", model("freq_error_pct", 2)),

@@ -154,8 +154,9 @@ def settle_time(time, signal, enable, final_start, final_stop, share=0.9):
     else:
         first = low[-1] + 1
     if first >= len(ends) or ends[first] > final_start:
-        # the last cycle below the target ends this long after enable
-        raise NotSettled(ends[low[-1]] - enable)
+        # the last cycle below the target ends this long after enable; with no cycle at all
+        # before the window, the output was not oscillating before it opened
+        raise NotSettled((ends[low[-1]] if low.size else final_start) - enable)
     return ends[first] - enable, amplitudes[final].mean()
 
 

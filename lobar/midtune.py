@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from .measure import MeasureError
-from .runner import Point, environment, evaluate, run_timed, simulate
+from .runner import Point, environment, evaluate, run_timed, simulate, tuned
 from .tuning import nearest_band, pushing, secant_step
 
 TARGET_GHZ = 76.5
@@ -26,10 +26,6 @@ def measure(point, name, env, required=True):
           f"vcc {point.vcc:.3f} V: {result.freq_ghz:.4f} GHz, {result.pout_dbm:.2f} dBm, "
           f"peak VCE {result.vce_peak_v:.3f} V")
     return result
-
-
-def tuned(band, vtune, vcc):
-    return Point(band, vcc / 2 + vtune / 2, vcc / 2 - vtune / 2, vcc)
 
 
 def search(env):

@@ -12,7 +12,7 @@ import skrf
 from scipy.optimize import brentq, least_squares
 
 from .measure import MeasureError, frequency_modulation
-from .runner import Point, environment, evaluate, run_timed, simulate
+from .runner import environment, evaluate, run_timed, simulate, tuned
 from .tank import admittance_run, core_sizes, echoed, ngspice, top_level
 from .tuning import nearest_band, pushing
 
@@ -289,7 +289,8 @@ def corner_of(path):
         raise MeasureError(f"{path}: no points between 100 MHz and 1 GHz for the white level")
     white = np.median(density[(freq >= 1e8) & (freq <= 1e9)])
     above = np.nonzero(density > 2 * white)[0]
-    return 0.0 if above.size == 0 else float(freq[above[-1]])
+    # a corner below the sweep is taken at its lowest frequency, which overstates it
+    return float(freq[0]) if above.size == 0 else float(freq[above[-1]])
 
 
 def build_tank(env, top):
@@ -361,10 +362,6 @@ def noise_density(output):
 
 
 # transistor runs
-
-def tuned(band, vtune, vcc, supply=None, ripple_v=0.0, ripple_hz=0.0):
-    return Point(band, vcc / 2 + vtune / 2, vcc / 2 - vtune / 2, vcc if supply is None else supply, ripple_v, ripple_hz)
-
 
 def transistor(job):
     point, name, env = job

@@ -101,6 +101,11 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def tuned(band, vtune, vcc, supply=None, ripple_v=0.0, ripple_hz=0.0):
+    """A point at Vtune about a VCC/2 common level, with the pins held when the supply differs from vcc."""
+    return Point(band, vcc / 2 + vtune / 2, vcc / 2 - vtune / 2, vcc if supply is None else supply, ripple_v, ripple_hz)
+
+
 def bits(band):
     if not 0 <= band <= 7:
         raise MeasureError(f"band code {band} out of range")

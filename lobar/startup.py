@@ -80,9 +80,12 @@ def main():
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
+    # a growing output's window figures are not the settled ones, so only its start-up bound is printed
     if not values["settled"]:
         print(f"output not settled when the window opens at {FINAL_START_S * 1e9:g} ns: t90_ns is the time that "
-              f"the start-up is known to exceed, and the other figures are of a growing output")
+              f"the start-up is known to exceed, and no other figure is printed")
+        print(f"t90_ns = {values['t90_ns']:.6g}")
+        return 0
     print(f"core V_E {values['ve_v']:.3f} V, base swing {values['base_swing_v']:.3f} V, "
           f"collector swing {values['collector_swing_v']:.3f} V, peak VCE {values['vce_peak_v']:.3f} V")
     for name in FIGURES:

@@ -130,3 +130,13 @@ def test_garbled_lines_fail(tmp_path):
 def test_usage():
     assert datasheet.main(["datasheet", "build/signoff/lobar"]) == 2
     assert datasheet.main(["datasheet", "build/signoff/lobar", "doc/datasheet_figures.rst", " "]) == 2
+
+
+@pytest.mark.parametrize("suffix, mark", [("", ""), (", no band reaches 76.5 GHz", " (nearest point, 75.31 GHz)")])
+def test_phase_noise_cell_marks_the_nearest_point(tmp_path, suffix, mark):
+    folder = tmp_path / "spec" / "model" / "slow_cold"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(
+        f"mid-tune from the model: band 0, vtune 1.7100 V, model 75.053 GHz, transistors 75.312 GHz{suffix}\n"
+        "pn_1mhz_dbc_hz = -93.2548\n")
+    assert datasheet.phase_noise_cell(tmp_path / "spec", "slow_cold") == "-93.3" + mark

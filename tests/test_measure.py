@@ -174,3 +174,21 @@ def test_inphase_ratio_in_both_orders():
 def test_startup_fails_without_waveform(tmp_path):
     with pytest.raises(MeasureError):
         startup.figures(tmp_path / "startup.txt")
+
+
+def test_growing_start_prints_only_its_bound(tmp_path, monkeypatch, capsys):
+    growing_start(tmp_path / "startup.txt", startup.FINAL_STOP_S)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main() == 0
+    printed = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert len(printed) == 1 and printed[0].startswith("t90_ns = ")
+    assert float(printed[0].split(" = ")[1]) > startup.STARTUP_LIMIT_NS
+
+
+def test_no_cycle_before_the_window_bounds_at_its_opening():
+    # silent until 9 ns, then at full swing at once
+    time = uneven_grid(12e-9)
+    signal = np.where(time > 9e-9, 1.0, 0.0) * np.sin(2 * np.pi * FREQ * time)
+    with pytest.raises(measure.NotSettled) as caught:
+        measure.settle_time(time, signal, 0.2e-9, 8e-9, 12e-9)
+    assert caught.value.at_least == pytest.approx(8e-9 - 0.2e-9)

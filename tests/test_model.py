@@ -180,3 +180,9 @@ def test_noise_density_needs_both_figures():
         model.noise_density("noise_v_rthz 3.0e-09\n")
     with pytest.raises(MeasureError):
         model.noise_density("noise_v_rthz garbled\nzdiff_77 120.0\n")
+
+
+def test_flicker_corner_below_the_sweep_is_its_lowest_frequency(tmp_path):
+    freq = np.logspace(3, 10, 71)
+    np.savetxt(tmp_path / "noise.txt", np.column_stack([freq, np.full_like(freq, 1e-11)]))
+    assert model.corner_of(tmp_path / "noise.txt") == pytest.approx(1e3)

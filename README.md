@@ -64,7 +64,7 @@ step (doc/notes.rst, "Frequency error of the transient step").
 | One band over 76 to 81 GHz (stretch) | at least 0 GHz | -3.17 GHz |  |  | sweep | extracted |
 | Pushing at mid-tune, largest step | at most 1 GHz/V | 0.61 GHz/V | no mid-tune (0.43 GHz/V at 75.3 GHz) | no mid-tune (1.15 GHz/V at 77.0 GHz) | midtune | extracted |
 | Output power at mid-tune | at least -3 dBm | 1.48 dBm | no mid-tune (-0.41 dBm) | no mid-tune (2.55 dBm) | midtune | extracted |
-| Phase noise at 1 MHz, Leeson's estimate | at most -80 dBc/Hz (stretch -87) | -93.3 dBc/Hz | -93.3 dBc/Hz | -93.3 dBc/Hz | model | model |
+| Phase noise at 1 MHz, Leeson's estimate | at most -80 dBc/Hz (stretch -87) | -93.3 dBc/Hz | -93.3 dBc/Hz (nearest point, 75.3 GHz) | -93.3 dBc/Hz (nearest point, 77.0 GHz) | model | model |
 | Model frequency error after its correction | at most 1% | 0.23% | 0.34% | 0.26% | model | model against extracted |
 | Model frequency error without the correction | | 2.82% | 1.41% | 4.04% | model | model against extracted |
 | Core against tank loss at code 7 (project) | at least 1.5 | 1.46 | 1.27 | 1.59 | tank | extracted |
