@@ -1,5 +1,7 @@
 lobar_tune base capacitance against vtune at 77 GHz, small signal
 
+.include circuits/lobar_tune.spice
+
 .param vbase=1.4
 
 * off-state level stand-in, band code 0

@@ -1,5 +1,7 @@
 lobar_tune varactor C and Q at 77 GHz, large signal
 
+.include circuits/lobar_tune.spice
+
 * two periods from the operating point and four measured read the same figures to five
 * digits as ten and ten at tt
 .param fdrv=77g vbase=1.4 vpk=0.3 periods=4

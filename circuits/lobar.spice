@@ -1,3 +1,5 @@
+.include lobar_tune.spice
+
 .subckt lobar vcc gnd iref en band2 band1 band0 vtunep vtunen outp outn
 
 * bias
@@ -9,24 +11,33 @@ xrdamp vbb vbbt gnd rsil w=4u l=10u ; about 20 ohm, a few mv of base-current dro
 * vcas decoupled in the buffer
 
 * tank
-xlbp vbbt basep inductor l=13.2p ; centres the bands on 76.5 ghz at tt with the extracted core and tune
-xlbn vbbt basen inductor l=13.2p ; as xlbp
-xcore basep basen colp coln emitp emitn rep ren gnd lobar_core
-xtune basep basen vtunep vtunen band0 band1 band2 voff gnd lobar_tune
+xlbp vbbt padp inductor l=13.2p ; centres the bands on 76.5 ghz at tt with the extracted core and tune
+xlbn vbbt padn inductor l=13.2p ; as xlbp
+xcore basep basen colp coln emitp emitn rep ren ret gnd lobar_core
+xtune padp padn vtunep vtunen band0 band1 band2 voff gnd lobar_tune
 xdvtp vtunep gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the varactor cathodes
 xdvtn vtunen gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the anode bias
 
+* drawn core paths, lumped at its ports
+xs_core_base_p padp basep strap l=0.01p r=0.001
+xs_core_base_n padn basen strap l=0.01p r=0.001
+xs_core_col_p cpadp colp strap l=0.01p r=0.001
+xs_core_col_n cpadn coln strap l=0.01p r=0.001
+xs_core_emit_p epadp emitp strap l=0.01p r=0.001
+xs_core_emit_n epadn emitn strap l=0.01p r=0.001
+xs_ce_return ret gnd strap l=0.01p r=0.001
+
 * emitter chokes
-xleep emitp rep inductor l=300p ; 145 ohm at 77 ghz keeps r_e off the tank
-xleen emitn ren inductor l=300p ; as xleep
+xleep epadp rep inductor l=300p ; 145 ohm at 77 ghz keeps r_e off the tank
+xleen epadn ren inductor l=300p ; as xleep
 
 * collector loads
-xlcp vcc colp inductor l=13p ; start-up margin through c_bc, 20 ph doubled the collector swing
-xlcn vcc coln inductor l=13p ; as xlcp
+xlcp vcc cpadp inductor l=13p ; start-up margin through c_bc, 20 ph doubled the collector swing
+xlcn vcc cpadn inductor l=13p ; as xlcp
 
 * output buffer
-xlgp colp bufinp inductor l=35p ; well below the 78 ph gate resonance, which loaded the collector with 28 ohm
-xlgn coln bufinn inductor l=35p ; as xlgp
+xlgp cpadp bufinp inductor l=35p ; well below the 78 ph gate resonance, which loaded the collector with 28 ohm
+xlgn cpadn bufinn inductor l=35p ; as xlgp
 xbuffer bufinp bufinn srcp srcn outp outn vgb vcas gnd lobar_buffer
 xlsp srcp gnd inductor l=20p ; least spread of buffer gain over the corners
 xlsn srcn gnd inductor l=20p ; as xlsp
@@ -40,12 +51,12 @@ xdvcc2 vcc gnd cap_cmim w=40u l=40u ; as xdvcc1
 * estimated wire loads
 * the drawn core and tune bring their own extracted wiring; the loads below
 * are the undrawn reach from their edge ports to the inductors and pins
-xwbp basep gnd cparasitic c=3f
-xwbn basen gnd cparasitic c=3f
-xwep emitp gnd cparasitic c=2f
-xwen emitn gnd cparasitic c=2f
-xwcp colp gnd cparasitic c=3f
-xwcn coln gnd cparasitic c=3f
+xwbp padp gnd cparasitic c=3f
+xwbn padn gnd cparasitic c=3f
+xwep epadp gnd cparasitic c=2f
+xwen epadn gnd cparasitic c=2f
+xwcp cpadp gnd cparasitic c=3f
+xwcn cpadn gnd cparasitic c=3f
 xwvtp vtunep gnd cparasitic c=5f
 xwvtn vtunen gnd cparasitic c=5f
 xwb0 band0 gnd cparasitic c=5f

@@ -1,127 +1,15 @@
-* The bank switch width follows the unit cap area, which holds Q_on and the on/off ratio and moves only the step.
+* the drawn varactor pair and bank joined at the base nodes; the straps carry the wiring
+* inductance that capacitance-only extraction does not see, from the layout script's estimates
 .subckt lobar_tune basep basen vtunep vtunen band0 band1 band2 voff gnd
-+ unit_side=1.8u unit_width={0.71e6*unit_side*unit_side}
 
-* varactors, p side
-xvarp1 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ 6 x nx=10 gives about 103 fF per side through the coupling cap on a shorter anode bus than 8 x nx=8, no self-heating in a junction with no current
-xvarp2 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ same as first
-xvarp3 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ same as first
-xvarp4 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ same as first
-xvarp5 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ same as first
-xvarp6 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ same as first
-xcouplep basep anodep cap_cmim w=30u l=30u $ 1.36 pF, 12x the junctions, so the divider keeps about 90% of their change
-xbiasp anodep vtunen gnd rppd w=0.5u l=4.5u $ 2.5 kohm, q near 130 from this load, anode time constant 3.8 ns with the 1.36 pF coupling cap
+* varactor pair
+xvar varbp varbn vtunep vtunen gnd lobar_var
+xs_var_base_p basep varbp strap l=0.01p r=0.001
+xs_var_base_n basen varbn strap l=0.01p r=0.001
 
-* varactors, n side
-xvarn1 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ 6 x nx=10 gives about 103 fF per side through the coupling cap on a shorter anode bus than 8 x nx=8, no self-heating in a junction with no current
-xvarn2 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ same as first
-xvarn3 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ same as first
-xvarn4 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ same as first
-xvarn5 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ same as first
-xvarn6 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ same as first
-xcouplen basen anoden cap_cmim w=30u l=30u $ 1.36 pF, 12x the junctions, so the divider keeps about 90% of their change
-xbiasn anoden vtunen gnd rppd w=0.5u l=4.5u $ 2.5 kohm, q near 130 from this load, anode time constant 3.8 ns with the 1.36 pF coupling cap
-
-* band bit 0
-xcapb0c1p basep b0c1p cap_cmim w={unit_side} l={unit_side} $ 5.2 fF, 5.5 fF step per side for two units
-xcapb0c1n basen b0c1n cap_cmim w={unit_side} l={unit_side} $ as xcapb0c1p
-xswb0c1 b0c1p band0 b0c1n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ 2.3 um in two fingers, q on 2.75 at ratio 2.9 at tt
-xpullb0c1p b0c1p lev0 gnd rhigh w=0.5u l=7.7u $ 25 kohm of rhigh in a third of the area of 10 kohm rppd, so a third of its capacitance
-xpullb0c1n b0c1n lev0 gnd rhigh w=0.5u l=7.7u $ as xpullb0c1p
-xcapb0c2p basep b0c2p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb0c2n basen b0c2n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb0c2 b0c2p band0 b0c2n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb0c2p b0c2p lev0 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb0c2n b0c2n lev0 gnd rhigh w=0.5u l=7.7u $ unit cell
-
-* band bit 1
-xcapb1c1p basep b1c1p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb1c1n basen b1c1n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb1c1 b1c1p band1 b1c1n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb1c1p b1c1p lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb1c1n b1c1n lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb1c2p basep b1c2p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb1c2n basen b1c2n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb1c2 b1c2p band1 b1c2n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb1c2p b1c2p lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb1c2n b1c2n lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb1c3p basep b1c3p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb1c3n basen b1c3n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb1c3 b1c3p band1 b1c3n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb1c3p b1c3p lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb1c3n b1c3n lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb1c4p basep b1c4p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb1c4n basen b1c4n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb1c4 b1c4p band1 b1c4n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb1c4p b1c4p lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb1c4n b1c4n lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-
-* band bit 2
-xcapb2c1p basep b2c1p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c1n basen b2c1n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c1 b2c1p band2 b2c1n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c1p b2c1p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c1n b2c1n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c2p basep b2c2p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c2n basen b2c2n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c2 b2c2p band2 b2c2n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c2p b2c2p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c2n b2c2n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c3p basep b2c3p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c3n basen b2c3n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c3 b2c3p band2 b2c3n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c3p b2c3p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c3n b2c3n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c4p basep b2c4p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c4n basen b2c4n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c4 b2c4p band2 b2c4n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c4p b2c4p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c4n b2c4n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c5p basep b2c5p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c5n basen b2c5n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c5 b2c5p band2 b2c5n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c5p b2c5p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c5n b2c5n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c6p basep b2c6p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c6n basen b2c6n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c6 b2c6p band2 b2c6n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c6p b2c6p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c6n b2c6n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c7p basep b2c7p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c7n basen b2c7n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c7 b2c7p band2 b2c7n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c7p b2c7p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c7n b2c7n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c8p basep b2c8p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c8n basen b2c8n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c8 b2c8p band2 b2c8n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c8p b2c8p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c8n b2c8n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-
-* off-state levels
-* An off unit's switch nodes sit at voff, so its drain junctions stay reverse biased over the swing and
-* its switch capacitance drops. An on bit grounds its level.
-xroff0 voff lev0 gnd rppd w=0.5u l=40u $ 20 kohm, about 40 ua per on bit at 27 c
-xmlev0 lev0 band0 gnd gnd sg13_lv_nmos w=1u l=0.13u $ on-unit nodes within 30 mv of ground
-xroff1 voff lev1 gnd rppd w=0.5u l=40u
-xmlev1 lev1 band1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xroff2 voff lev2 gnd rppd w=0.5u l=40u
-xmlev2 lev2 band2 gnd gnd sg13_lv_nmos w=1u l=0.13u
-
-* layout dummies, every terminal on gnd
-xvardp1 gnd gnd gnd gnd npn13G2 Nx=10 selft=0 $ dummy above the p varactor column
-xvardp2 gnd gnd gnd gnd npn13G2 Nx=10 selft=0 $ dummy below the p varactor column
-xvardn1 gnd gnd gnd gnd npn13G2 Nx=10 selft=0 $ dummy above the n varactor column
-xvardn2 gnd gnd gnd gnd npn13G2 Nx=10 selft=0 $ dummy below the n varactor column
-xcapd1p gnd gnd cap_cmim w=1.8u l=1.8u $ dummy unit above the bank
-xcapd1n gnd gnd cap_cmim w=1.8u l=1.8u $ dummy unit above the bank
-xswd1 gnd gnd gnd gnd sg13_lv_nmos w=2.3u l=0.13u ng=2 $ dummy unit above the bank
-xpulld1p gnd gnd gnd rhigh w=0.5u l=7.7u $ dummy unit above the bank
-xpulld1n gnd gnd gnd rhigh w=0.5u l=7.7u $ dummy unit above the bank
-xcapd2p gnd gnd cap_cmim w=1.8u l=1.8u $ dummy unit below the bank
-xcapd2n gnd gnd cap_cmim w=1.8u l=1.8u $ dummy unit below the bank
-xswd2 gnd gnd gnd gnd sg13_lv_nmos w=2.3u l=0.13u ng=2 $ dummy unit below the bank
-xpulld2p gnd gnd gnd rhigh w=0.5u l=7.7u $ dummy unit below the bank
-xpulld2n gnd gnd gnd rhigh w=0.5u l=7.7u $ dummy unit below the bank
+* band bank
+xbank bankbp bankbn band0 band1 band2 voff gnd lobar_bank
+xs_bank_base_p basep bankbp strap l=0.01p r=0.001
+xs_bank_base_n basen bankbn strap l=0.01p r=0.001
 
 .ends lobar_tune

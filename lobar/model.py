@@ -12,7 +12,7 @@ import skrf
 from scipy.optimize import brentq, least_squares
 
 from .measure import MeasureError, frequency_modulation
-from .runner import environment, evaluate, run_timed, simulate, tuned
+from .runner import ROOT, environment, evaluate, run_timed, simulate, tuned
 from .tank import admittance_run, core_sizes, echoed, ngspice, top_level
 from .tuning import nearest_band, pushing
 
@@ -185,6 +185,7 @@ def tuning_for(tank, target, correction, vcc):
 TUNE_CV = """lobar_tune C-V at 77 GHz, band code 0
 .include {header}
 .include {netlist}
+.include {root}/circuits/lobar_tune.spice
 
 vbp basep 0 dc {vbase} ac 0.5
 vbn basen 0 dc {vbase} ac 0.5 180
@@ -261,7 +262,7 @@ def tune_cv(env, vbase, voff, vcc, folder):
     volts = np.linspace(0.0, vcc, CV_STEPS)
     steps = "".join(CV_STEP.format(vtunep=vcc / 2 + vtune / 2, vtunen=vcc / 2 - vtune / 2, index=index)
                     for index, vtune in enumerate(volts))
-    output = ngspice(folder, TUNE_CV.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vbase=vbase,
+    output = ngspice(folder, TUNE_CV.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, vbase=vbase,
                                             voff=voff, vtunep0=vcc / 2, vtunen0=vcc / 2, steps=steps))
     capacitance = np.array([echoed(output, f"cv_{index}") for index in range(CV_STEPS)])
     if np.any(capacitance <= 0):

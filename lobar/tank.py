@@ -15,9 +15,9 @@ IREF_A = 0.5e-3
 CURRENT_STEP = 1.1
 F0_HZ = 77e9
 
-# the bench's own copy of the top level with an ammeter in each core base lead
-PROBES = """vprobep basep corebp 0
-vproben basen corebn 0
+# the bench's own copy of the top level with an ammeter in each core base lead, ahead of its strap
+PROBES = """vprobep padp corebp 0
+vproben padn corebn 0
 """
 
 DECK = """LOBAR tank {name}
@@ -28,8 +28,8 @@ DECK = """LOBAR tank {name}
 {pins}
 xdut vcc 0 iref en band2 band1 band0 vtunep vtunen outp outn lobar_probed
 
-iacp 0 xdut.basep dc 0 ac 0.5
-iacn xdut.basen 0 dc 0 ac 0.5
+iacp 0 xdut.padp dc 0 ac 0.5
+iacn xdut.padn 0 dc 0 ac 0.5
 
 .control
 op
@@ -42,7 +42,7 @@ echo "op_vce $&vce"
 echo "op_vbase $&vbase"
 echo "op_voff $&voff"
 ac lin {points} 50g 110g
-let vdiff = v(xdut.basep) - v(xdut.basen)
+let vdiff = v(xdut.padp) - v(xdut.padn)
 let ytotal = 1 / vdiff
 let ycore = (i(v.xdut.vprobep) - i(v.xdut.vproben)) / vdiff
 wrdata tank.txt real(ytotal) imag(ytotal) real(ycore) imag(ycore)
@@ -51,12 +51,12 @@ wrdata tank.txt real(ytotal) imag(ytotal) real(ycore) imag(ycore)
 .end
 """
 
-NOISE = """noise v(xdut.basep, xdut.basen) iacp lin 1 77g 77g
+NOISE = """noise v(xdut.padp, xdut.padn) iacp lin 1 77g 77g
 setplot noise1
 let vn = onoise_spectrum
 echo "noise_v_rthz $&vn"
 setplot ac1
-let zdiff = mag(v(xdut.basep) - v(xdut.basen)) / 0.5
+let zdiff = mag(v(xdut.padp) - v(xdut.padn)) / 0.5
 meas ac zmag find zdiff at=77g
 echo "zdiff_77 $&zmag"
 """
@@ -85,10 +85,15 @@ echo "device_c1 $&c1"
 def top_level():
     """The top level with each core base lead brought out through an ammeter."""
     text = (ROOT / "circuits" / "lobar.spice").read_text()
-    core = re.compile(r"^(xcore\s+)basep\s+basen\s", re.MULTILINE)
-    if len(core.findall(text)) != 1:
-        raise MeasureError("circuits/lobar.spice: no single xcore line on basep basen")
-    text = core.sub(r"\1corebp corebn ", text)
+    parent = ".include lobar_tune.spice\n"
+    if parent not in text:
+        raise MeasureError("circuits/lobar.spice: no include of lobar_tune.spice")
+    text = text.replace(parent, f".include {ROOT}/circuits/lobar_tune.spice\n")
+    for side in "pn":
+        lead = re.compile(rf"^(xs_core_base_{side}\s+)pad{side}\s", re.MULTILINE)
+        if len(lead.findall(text)) != 1:
+            raise MeasureError(f"circuits/lobar.spice: no single xs_core_base_{side} strap from pad{side}")
+        text = lead.sub(rf"\1coreb{side} ", text)
     text = text.replace(".subckt lobar ", ".subckt lobar_probed ", 1).replace(".ends lobar", PROBES + ".ends lobar_probed")
     if ".subckt lobar_probed " not in text:
         raise MeasureError("circuits/lobar.spice: no lobar subcircuit")

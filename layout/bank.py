@@ -1,0 +1,2 @@
+def draw_bank(layout):
+    return None

@@ -1,0 +1,2 @@
+def draw_var(layout):
+    return None
