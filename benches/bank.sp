@@ -1,4 +1,4 @@
-lobar_tune band bank C and Q at 77 GHz, large signal
+lobar_bank band bank C and Q at 77 GHz, large signal
 
 .param fdrv=77g vbase=1.4 vpk=0.25 periods=20
 .param tper={1/fdrv} tstep={tper/200} tstart={20*tper} tstop={tstart+periods*tper}
@@ -21,10 +21,6 @@ xhold voff 0 cap_cmim w=25.8u l=25.8u
 vcos cosine 0 sin(0 1 {fdrv} 0 0 90)
 vsin sine 0 sin(0 1 {fdrv})
 
-* tuning at mid range
-vtunep tunep 0 {vdd*3/4}
-vtunen tunen 0 {vdd/4}
-
 * band bit levels
 vlow low 0 0
 vhigh high 0 {vdig}
@@ -36,7 +32,7 @@ r0b0 low g0b0 1k
 r0b1 low g0b1 1k
 r0b2 low g0b2 1k
 xl0 off0 offlevel
-xc0 bp0 bn0 tunep tunen g0b0 g0b1 g0b2 off0 0 lobar_tune
+xc0 bp0 bn0 g0b0 g0b1 g0b2 off0 0 lobar_bank
 
 * code 1
 vdp1 bp1 0 sin({vbase} {vpk} {fdrv})
@@ -45,7 +41,7 @@ r1b0 high g1b0 1k
 r1b1 low g1b1 1k
 r1b2 low g1b2 1k
 xl1 off1 offlevel
-xc1 bp1 bn1 tunep tunen g1b0 g1b1 g1b2 off1 0 lobar_tune
+xc1 bp1 bn1 g1b0 g1b1 g1b2 off1 0 lobar_bank
 
 * code 2
 vdp2 bp2 0 sin({vbase} {vpk} {fdrv})
@@ -54,7 +50,7 @@ r2b0 low g2b0 1k
 r2b1 high g2b1 1k
 r2b2 low g2b2 1k
 xl2 off2 offlevel
-xc2 bp2 bn2 tunep tunen g2b0 g2b1 g2b2 off2 0 lobar_tune
+xc2 bp2 bn2 g2b0 g2b1 g2b2 off2 0 lobar_bank
 
 * code 4
 vdp4 bp4 0 sin({vbase} {vpk} {fdrv})
@@ -63,7 +59,7 @@ r4b0 low g4b0 1k
 r4b1 low g4b1 1k
 r4b2 high g4b2 1k
 xl4 off4 offlevel
-xc4 bp4 bn4 tunep tunen g4b0 g4b1 g4b2 off4 0 lobar_tune
+xc4 bp4 bn4 g4b0 g4b1 g4b2 off4 0 lobar_bank
 
 * code 7
 vdp7 bp7 0 sin({vbase} {vpk} {fdrv})
@@ -72,18 +68,7 @@ r7b0 high g7b0 1k
 r7b1 high g7b1 1k
 r7b2 high g7b2 1k
 xl7 off7 offlevel
-xc7 bp7 bn7 tunep tunen g7b0 g7b1 g7b2 off7 0 lobar_tune
-
-* varactor branch alone
-* The bank units shrink to 0.1 um caps and minimum switches, which leaves less than 0.5 fF of bank per side.
-* The branch is then measured at the bases like the codes, substrate current included.
-vsp sp 0 sin({vbase} {vpk} {fdrv})
-vsn sn 0 sin({vbase} {vpk} {fdrv} 0 0 180)
-rsb0 low gsb0 1k
-rsb1 low gsb1 1k
-rsb2 low gsb2 1k
-xls offs offlevel
-xsv sp sn tunep tunen gsb0 gsb1 gsb2 offs 0 lobar_tune unit_side=0.1u unit_width=0.15u
+xc7 bp7 bn7 g7b0 g7b1 g7b2 off7 0 lobar_bank
 
 * fundamental products, both sides averaged
 bc0c p0c 0 v=(i(vdn0)-i(vdp0))/2*v(cosine)
@@ -96,11 +81,9 @@ bc4c p4c 0 v=(i(vdn4)-i(vdp4))/2*v(cosine)
 bc4s p4s 0 v=(i(vdn4)-i(vdp4))/2*v(sine)
 bc7c p7c 0 v=(i(vdn7)-i(vdp7))/2*v(cosine)
 bc7s p7s 0 v=(i(vdn7)-i(vdp7))/2*v(sine)
-bvarc pvc 0 v=(i(vsn)-i(vsp))/2*v(cosine)
-bvars pvs 0 v=(i(vsn)-i(vsp))/2*v(sine)
 
 .option reltol=1e-4
-.save v(p0c) v(p0s) v(p1c) v(p1s) v(p2c) v(p2s) v(p4c) v(p4s) v(p7c) v(p7s) v(pvc) v(pvs)
+.save v(p0c) v(p0s) v(p1c) v(p1s) v(p2c) v(p2s) v(p4c) v(p4s) v(p7c) v(p7s)
 .save v(g0b0) v(g0b2) v(xc0.b0c1p) v(xc0.b0c1n) v(xc0.b2c8p) v(xc0.b2c8n)
 .save v(xc4.b0c1p) v(xc7.b0c1p) v(off0) v(off4)
 
@@ -128,8 +111,6 @@ let code4_cos = sentinel
 let code4_sin = sentinel
 let code7_cos = sentinel
 let code7_sin = sentinel
-let var_cos = sentinel
-let var_sin = sentinel
 let vdg_b0p = sentinel
 let vdg_b0n = sentinel
 let vdg_b2p = sentinel
@@ -149,8 +130,6 @@ meas tran code4_cos integ v(p4c) from=$&tstart to=$&tstop
 meas tran code4_sin integ v(p4s) from=$&tstart to=$&tstop
 meas tran code7_cos integ v(p7c) from=$&tstart to=$&tstop
 meas tran code7_sin integ v(p7s) from=$&tstart to=$&tstop
-meas tran var_cos integ v(pvc) from=$&tstart to=$&tstop
-meas tran var_sin integ v(pvs) from=$&tstart to=$&tstop
 
 * off switches at code 0, drain and source of the first and last unit
 let dg_b0p = v(xc0.b0c1p) - v(g0b0)
@@ -178,8 +157,6 @@ let check = check + abs(code4_cos)
 let check = check + abs(code4_sin)
 let check = check + abs(code7_cos)
 let check = check + abs(code7_sin)
-let check = check + abs(var_cos)
-let check = check + abs(var_sin)
 let check = check + abs(vdg_b0p)
 let check = check + abs(vdg_b0n)
 let check = check + abs(vdg_b2p)
@@ -193,17 +170,17 @@ if check >= sentinel
   quit 1
 end
 
-* off bank split over the 14 equal units per side
-let off_cos = code0_cos - var_cos
-let off_sin = code0_sin - var_sin
+* The bank is driven alone, so code 0 is the off bank, split over its 14 equal units per side.
+let off_cos = code0_cos
+let off_sin = code0_sin
 let on0_cos = code1_cos - code0_cos + off_cos*2/14
 let on0_sin = code1_sin - code0_sin + off_sin*2/14
 let on1_cos = code2_cos - code0_cos + off_cos*4/14
 let on1_sin = code2_sin - code0_sin + off_sin*4/14
 let on2_cos = code4_cos - code0_cos + off_cos*8/14
 let on2_sin = code4_sin - code0_sin + off_sin*8/14
-let onall_cos = code7_cos - var_cos
-let onall_sin = code7_sin - var_sin
+let onall_cos = code7_cos
+let onall_sin = code7_sin
 
 let bank_b0_on_ff = on0_cos*scale_ff
 let bank_b0_off_ff = off_cos*scale_ff*2/14
@@ -221,9 +198,6 @@ let bank_on_ff = onall_cos*scale_ff
 let bank_on_q = onall_cos/onall_sin
 let bank_off_ff = off_cos*scale_ff
 let bank_off_q = off_cos/off_sin
-let ctot_code0_ff = code0_cos*scale_ff
-let ctot_code7_ff = code7_cos*scale_ff
-let qtot_code7 = code7_cos/code7_sin
 let bank_vdg_peak_v = vdg_b0p
 if vdg_b0n > bank_vdg_peak_v
   let bank_vdg_peak_v = vdg_b0n
@@ -255,9 +229,6 @@ echo "bank_on_ff = $&bank_on_ff"
 echo "bank_on_q = $&bank_on_q"
 echo "bank_off_ff = $&bank_off_ff"
 echo "bank_off_q = $&bank_off_q"
-echo "ctot_code0_ff = $&ctot_code0_ff"
-echo "ctot_code7_ff = $&ctot_code7_ff"
-echo "qtot_code7 = $&qtot_code7"
 echo "bank_vdg_peak_v = $&bank_vdg_peak_v"
 echo "bank_on_node_v = $&bank_on_node_v"
 echo "bank_off_node_v = $&bank_off_node_v"

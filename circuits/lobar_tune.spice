@@ -9,7 +9,8 @@ xs_var_base_n basen varbn strap l=0.01p r=0.001
 
 * band bank
 xbank bankbp bankbn band0 band1 band2 voff gnd lobar_bank
-xs_bank_base_p basep bankbp strap l=0.01p r=0.001
-xs_bank_base_n basen bankbn strap l=0.01p r=0.001
+* mean of the bank's port-to-unit paths, with the mutual of the opposed p and n buses taken off
+xs_bank_base_p basep bankbp strap l=7.63p r=0.556
+xs_bank_base_n basen bankbn strap l=7.63p r=0.556
 
 .ends lobar_tune
