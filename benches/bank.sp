@@ -132,6 +132,7 @@ meas tran code7_cos integ v(p7c) from=$&tstart to=$&tstop
 meas tran code7_sin integ v(p7s) from=$&tstart to=$&tstop
 
 * off switches at code 0, drain and source of the first and last unit
+* The layout labels the switch nodes, so the extracted netlist keeps their schematic names.
 let dg_b0p = v(xc0.b0c1p) - v(g0b0)
 let dg_b0n = v(xc0.b0c1n) - v(g0b0)
 let dg_b2p = v(xc0.b2c8p) - v(g0b2)
