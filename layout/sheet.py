@@ -151,15 +151,16 @@ class Drawn:
         self.paths = []
         self.straps = {}
 
-    def path(self, name, pieces):
-        self.paths.append((name, pieces))
+    def path(self, name, pieces, strap=None):
+        """A tank current path; one of 0.5 pH or more names the port strap that carries it."""
+        self.paths.append((name, pieces, strap))
         return path_ph(pieces), path_ohm(pieces)
 
     def strap(self, name, inductance_ph, resistance_ohm):
         self.straps[name] = (inductance_ph, resistance_ohm)
 
     def report(self):
-        for name, pieces in self.paths:
-            print(describe(self.cell.name, name, pieces))
+        for name, pieces, strap in self.paths:
+            print(describe(self.cell.name, name, pieces) + (f", strap {strap}" if strap else ""))
         for name, (inductance, resistance) in sorted(self.straps.items()):
             print(f"strap {self.cell.name} {name}: l={inductance:.2f}p r={resistance:.4f}")

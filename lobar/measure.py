@@ -116,6 +116,13 @@ def fundamental(time, signal, freq, stop, cycles):
     return 2.0 * abs(np.mean(samples * phasor))
 
 
+def step_corrected(freq, step):
+    """True frequency of an oscillation that a fixed trapezoidal step h reads as f: tan(pi f h) / (pi h)."""
+    if freq <= 0 or step <= 0 or freq * step >= 0.5:
+        raise MeasureError("step correction needs a positive frequency under half the step rate")
+    return math.tan(math.pi * freq * step) / (math.pi * step)
+
+
 def power_dbm(amplitude, resistance=100.0):
     """Power of a sine of the given peak amplitude into the resistance, in dBm."""
     if amplitude <= 0 or resistance <= 0:

@@ -8,12 +8,16 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, cycle_amplitudes, frequency, fundamental, power_dbm, read_waves
+from .measure import MeasureError, cycle_amplitudes, frequency, fundamental, power_dbm, read_waves, step_corrected
 
 ROOT = Path(__file__).resolve().parent.parent
 LOAD_OHM = 100.0
 STOP_S = 1.0e-9
 MEASURE_S = 0.3e-9
+# the trapezoidal step reads 77 GHz 0.48% low at 0.5 ps, which step_corrected removes; a point
+# that falls back to gear, whose error the relation does not describe, runs at the check step
+STEP_S = 0.5e-12
+CHECK_STEP_S = 0.125e-12
 NGSPICE_TIMEOUT_S = 900
 
 # differential kick into the bases at the start: 5 mA for 4 ps, 20 fC, puts about 0.1 V on the
@@ -57,7 +61,7 @@ ikick xdut.basen xdut.basep pulse(0 {kick} 0 1p 1p {kick_width} 1)
 {options}
 
 .control
-tran 0.5p {stop} 0 0.5p
+tran {step} {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
 wrdata {waves} {saved}
@@ -79,6 +83,15 @@ class Point:
     ripple_hz: float = 0.0
 
 
+class Waves(dict):
+    """A run's waveform table with the fixed step and the integration method that made it."""
+
+    def __init__(self, table, step, gear):
+        super().__init__(table)
+        self.step = step
+        self.gear = gear
+
+
 @dataclass
 class Result:
     freq_ghz: float
@@ -91,6 +104,9 @@ class Result:
     ve_v: float
     bc_forward_v: float
     oscillating: bool
+    freq_read_ghz: float = float("nan")
+    gear: bool = False
+    emitter_2f0_mv: float = float("nan")
 
 
 def environment():
@@ -120,8 +136,8 @@ def pin_drive(vcc, vdig, band, vtunep, vtunen, iref=0.5e-3, ripple_v=0.0, ripple
                        vtunep=vtunep, vtunen=vtunen)
 
 
-def simulate(point, name, env, stop=STOP_S):
-    """Run one point in its own folder and return its waveform table."""
+def simulate(point, name, env, stop=STOP_S, step=STEP_S):
+    """Run one point in its own folder and return its waveforms."""
     folder = Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     vdig = float(env["SIGNOFF_VDIG"])
@@ -129,14 +145,15 @@ def simulate(point, name, env, stop=STOP_S):
     pins = pin_drive(point.vcc, vdig, point.band, point.vtunep, point.vtunen, ripple_v=point.ripple_v,
                      ripple_hz=point.ripple_hz)
     deck = DECK.format(name=name, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT, pins=pins,
-                       kick=KICK_A, kick_width=KICK_S, stop=stop,
+                       kick=KICK_A, kick_width=KICK_S, stop=stop, step="{step}",
                        saved=" ".join(NODES), waves=waves.name, options="{options}")
     # the kit's HBTs can stall the trapezoidal step at low current, so a failed
     # run is repeated once with gear integration and a tighter reltol
-    for attempt, options in enumerate(["", ".option method=gear reltol=1e-4"]):
+    attempts = [("", step), (".option method=gear reltol=1e-4", min(step, CHECK_STEP_S))]
+    for attempt, (options, run_step) in enumerate(attempts):
         if waves.exists():
             waves.unlink()
-        (folder / "run.sp").write_text(deck.replace("{options}", options))
+        (folder / "run.sp").write_text(deck.replace("{options}", options).replace("{step}", f"{run_step * 1e12:g}p"))
         with open(folder / f"run{attempt}.log", "w") as log:
             try:
                 status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
@@ -146,7 +163,7 @@ def simulate(point, name, env, stop=STOP_S):
         if status == 0 and waves.exists():
             table = read_waves(waves, NODES)
             if table["time"][-1] >= stop * (1 - 1e-6):
-                return table
+                return Waves(table, run_step, gear=attempt > 0)
         print(f"{name}: ngspice run {attempt} failed (status {status}), see {folder / f'run{attempt}.log'}")
     raise MeasureError(f"{name}: ngspice failed twice, see {folder}")
 
@@ -176,7 +193,10 @@ def swings(table, start, stop):
 
 
 def evaluate(table, stop=STOP_S, window=MEASURE_S, min_amplitude=0.1):
-    """Frequency, amplitude and peak VCE of the last window of a run."""
+    """Frequency, amplitude and peak VCE of the last window of a run.
+
+    A trapezoidal run that carries its step has its frequency corrected for the step's error; a gear
+    run's frequency is taken as read."""
     time = table["time"]
     output = table["v(outp)"] - table["v(outn)"]
     whole = swings(table, 0.0, stop)
@@ -184,14 +204,21 @@ def evaluate(table, stop=STOP_S, window=MEASURE_S, min_amplitude=0.1):
     ends, amplitudes = cycle_amplitudes(time, output)
     late = ends >= stop - window
     earlier = (ends >= stop - 2 * window) & (ends < stop - window)
+    gear = getattr(table, "gear", False)
     if np.count_nonzero(late) < 5 or np.count_nonzero(earlier) < 5:
         return Result(float("nan"), float(amplitudes[late].mean()) if np.any(late) else 0.0,
-                      float("nan"), float("nan"), oscillating=False, **levels)
-    freq = frequency(time, output, stop - window, stop)
-    amplitude = fundamental(time, output, freq, stop, int(window * freq))
+                      float("nan"), float("nan"), oscillating=False, gear=gear, **levels)
+    read = frequency(time, output, stop - window, stop)
+    step = getattr(table, "step", None)
+    freq = read if step is None or gear else step_corrected(read, step)
+    cycles = int(window * read)
+    amplitude = fundamental(time, output, read, stop, cycles)
+    common = 0.5 * (table["v(xdut.emitp)"] + table["v(xdut.emitn)"])
+    emitter_2f0 = fundamental(time, common, 2 * read, stop, 2 * cycles)
     growth = 100.0 * (amplitudes[late].mean() / amplitudes[earlier].mean() - 1.0)
     oscillating = amplitude >= min_amplitude and abs(growth) < 5.0
-    return Result(freq / 1e9, amplitude, growth, power_dbm(amplitude, LOAD_OHM), oscillating=oscillating, **levels)
+    return Result(freq / 1e9, amplitude, growth, power_dbm(amplitude, LOAD_OHM), oscillating=oscillating,
+                  freq_read_ghz=read / 1e9, gear=gear, emitter_2f0_mv=1000.0 * emitter_2f0, **levels)
 
 
 def run_timed(name, main):

@@ -5,19 +5,23 @@ import sys
 
 import numpy as np
 
-from .measure import (MeasureError, NotSettled, frequency, fundamental, period_spread_pct, power_dbm, read_waves,
-                      settle_time)
-from .runner import NODES, swings
+from .measure import (MeasureError, NotSettled, cycle_amplitudes, frequency, fundamental, period_spread_pct,
+                      power_dbm, read_waves, settle_time, step_corrected)
+from .runner import NODES, STEP_S, swings
 
 ENABLE_S = 0.2e-9
-FINAL_START_S = 8e-9
-FINAL_STOP_S = 10e-9
+# the self-heating and the anode bias settle within 10 ns: from 8 to 10 ns the amplitude still fell
+# by 0.8% and the frequency rose by 0.12%, against 0.1% over 10 to 12 ns in a 16 ns run at tt
+FINAL_START_S = 10e-9
+FINAL_STOP_S = 12e-9
+GEAR_NOTE = "repeated with gear"
+CONDUCTING_SHARE = 0.1
 # the specification's start-up limit. An output still growing when the final window opens is
 # printed with the time its start-up is known to exceed, which lies past this limit
 STARTUP_LIMIT_NS = 5.0
 LOAD_OHM = 100.0
 FIGURES = ["freq_ghz", "t90_ns", "period_spread_pct", "pout_dbm", "power_mw", "supply_ma", "inphase_db",
-           "hd2_outp_dbc", "hd3_dbc"]
+           "hd2_outp_dbc", "hd2_outn_dbc", "hd3_dbc", "window_drift_pct", "vce_enable_v"]
 
 
 def inphase_db(time, output, common, start, stop):
@@ -38,15 +42,38 @@ def harmonic_dbc(time, signal, freq, order, cycles):
     return 20.0 * np.log10(max(harmonic, 1e-12) / first)
 
 
-def figures(path):
+def window_drift_pct(time, output, start, stop):
+    """Change of the cycle amplitude from the first to the second half of the window, in percent."""
+    ends, amplitudes = cycle_amplitudes(time, output)
+    middle = 0.5 * (start + stop)
+    first = amplitudes[(ends >= start) & (ends < middle)]
+    second = amplitudes[(ends >= middle) & (ends <= stop)]
+    if first.size < 5 or second.size < 5:
+        raise MeasureError("fewer than five cycles in a half of the window")
+    return 100.0 * abs(second.mean() / first.mean() - 1.0)
+
+
+def conducting_from(time, emitter_resistor):
+    """First time that the core's V_E reaches a tenth of its settled level, about 1 mA per side.
+
+    Before that the HBTs are off and their VCE is the supply itself."""
+    settled = emitter_resistor[(time >= FINAL_START_S) & (time <= FINAL_STOP_S)].mean()
+    above = np.nonzero(emitter_resistor >= CONDUCTING_SHARE * settled)[0]
+    if settled <= 0 or above.size == 0:
+        raise MeasureError("the core's V_E never rises")
+    return float(time[above[0]])
+
+
+def figures(path, gear=False):
     waves = read_waves(path, NODES + ["v(vccs)", "i(vvcc)"])
     time = waves["time"]
     output = waves["v(outp)"] - waves["v(outn)"]
 
-    freq = frequency(time, output, FINAL_START_S, FINAL_STOP_S)
+    read = frequency(time, output, FINAL_START_S, FINAL_STOP_S)
+    freq = read if gear else step_corrected(read, STEP_S)
     spread = period_spread_pct(time, output, FINAL_START_S, FINAL_STOP_S)
-    cycles = int((FINAL_STOP_S - FINAL_START_S) * freq)
-    amplitude = fundamental(time, output, freq, FINAL_STOP_S, cycles)
+    cycles = int((FINAL_STOP_S - FINAL_START_S) * read)
+    amplitude = fundamental(time, output, read, FINAL_STOP_S, cycles)
     try:
         t90, _ = settle_time(time, output, ENABLE_S, FINAL_START_S, FINAL_STOP_S)
         settled = True
@@ -60,6 +87,9 @@ def figures(path):
         time[keep][-1] - time[keep][0])
     return swings(waves, FINAL_START_S, FINAL_STOP_S) | {
         "freq_ghz": freq / 1e9,
+        "freq_read_ghz": read / 1e9,
+        "window_drift_pct": window_drift_pct(time, output, FINAL_START_S, FINAL_STOP_S),
+        "vce_enable_v": swings(waves, conducting_from(time, waves["v(xdut.rep)"]), FINAL_STOP_S)["vce_peak_v"],
         "t90_ns": t90 * 1e9,
         "period_spread_pct": spread,
         "pout_dbm": power_dbm(amplitude, LOAD_OHM),
@@ -67,16 +97,28 @@ def figures(path):
         "power_mw": power,
         "supply_ma": -1000.0 * float(np.mean(waves["i(vvcc)"][keep])),
         # the second harmonic is common to both pins, so it is taken on outp alone
-        "hd2_outp_dbc": harmonic_dbc(time, waves["v(outp)"], freq, 2, cycles),
-        "hd3_dbc": harmonic_dbc(time, output, freq, 3, cycles),
+        "hd2_outp_dbc": harmonic_dbc(time, waves["v(outp)"], read, 2, cycles),
+        "hd2_outn_dbc": harmonic_dbc(time, waves["v(outn)"], read, 2, cycles),
+        "hd3_dbc": harmonic_dbc(time, output, read, 3, cycles),
         "settled": settled,
     }
 
 
+def fell_back_to_gear(folder):
+    """Whether the deck's log says that its trapezoidal run was repeated with gear."""
+    log = os.path.join(folder, "run.log")
+    if not os.path.exists(log):
+        raise MeasureError(f"no deck log at {log}")
+    with open(log, errors="replace") as handle:
+        return GEAR_NOTE in handle.read()
+
+
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.txt")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "startup.txt")
     try:
-        values = figures(path)
+        gear = fell_back_to_gear(folder)
+        values = figures(path, gear)
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
@@ -87,7 +129,9 @@ def main():
         print(f"t90_ns = {values['t90_ns']:.6g}")
         return 0
     print(f"core V_E {values['ve_v']:.3f} V, base swing {values['base_swing_v']:.3f} V, "
-          f"collector swing {values['collector_swing_v']:.3f} V, peak VCE {values['vce_peak_v']:.3f} V")
+          f"collector swing {values['collector_swing_v']:.3f} V, peak VCE {values['vce_peak_v']:.3f} V settled")
+    print(f"frequency {values['freq_read_ghz']:.4f} GHz as read, "
+          + ("gear run, not corrected" if gear else f"corrected for the {STEP_S * 1e12:g} ps trapezoidal step"))
     for name in FIGURES:
         print(f"{name} = {values[name]:.6g}")
     return 0

@@ -116,8 +116,11 @@ def test_startup_figures_of_synthetic_output(tmp_path):
     envelope = 0.2 * (1 - np.exp(-np.clip(time - startup.ENABLE_S, 0, None) / tau))
     half = 0.5 * envelope * np.sin(2 * np.pi * FREQ * time)
     write_table(tmp_path / "startup.txt", time, 1.5 + half, 1.5 - half)
-    values = startup.figures(tmp_path / "startup.txt")
+    values = startup.figures(tmp_path / "startup.txt", gear=True)
     assert values["freq_ghz"] == pytest.approx(77.0, rel=1e-4)
+    assert values["freq_read_ghz"] == pytest.approx(77.0, rel=1e-4)
+    assert values["window_drift_pct"] < 0.05
+    assert values["vce_enable_v"] == pytest.approx(1.35, abs=1e-6)
     assert values["pout_dbm"] == pytest.approx(10 * math.log10(0.04 / 200 / 1e-3), abs=0.1)
     assert values["t90_ns"] == pytest.approx(1e9 * tau * math.log(10), abs=1e9 * 3 / FREQ)
     assert values["period_spread_pct"] < 0.1
@@ -126,6 +129,50 @@ def test_startup_figures_of_synthetic_output(tmp_path):
     assert values["inphase_db"] < -100
     assert values["supply_ma"] == pytest.approx(50.0, rel=1e-6)
     assert values["hd3_dbc"] < -60
+
+
+def test_trapezoidal_startup_frequency_is_corrected(tmp_path):
+    time = uneven_grid(startup.FINAL_STOP_S, step=0.5e-12)
+    half = 0.1 * np.sin(2 * np.pi * FREQ * time)
+    write_table(tmp_path / "startup.txt", time, 1.5 + half, 1.5 - half)
+    values = startup.figures(tmp_path / "startup.txt")
+    assert values["freq_ghz"] == pytest.approx(measure.step_corrected(FREQ, 0.5e-12) / 1e9, rel=1e-4)
+    assert values["freq_read_ghz"] == pytest.approx(77.0, rel=1e-4)
+
+
+def test_step_correction_of_a_known_read():
+    # 76.038 GHz read at 0.5 ps is 76.40 GHz, 0.48% higher
+    assert measure.step_corrected(76.038e9, 0.5e-12) == pytest.approx(76.40e9, rel=2e-4)
+    assert measure.step_corrected(76.038e9, 0.125e-12) == pytest.approx(76.06e9, rel=1e-4)
+    with pytest.raises(MeasureError):
+        measure.step_corrected(76e9, 0.0)
+    with pytest.raises(MeasureError):
+        measure.step_corrected(2e12, 0.5e-12)
+
+
+def test_window_drift_in_both_directions():
+    time = uneven_grid(12e-9)
+    for slope in (0.02, -0.02):
+        envelope = 1.0 + slope * (time - 10e-9) / 1e-9
+        drift = startup.window_drift_pct(time, envelope * np.sin(2 * np.pi * FREQ * time), 10e-9, 12e-9)
+        assert drift == pytest.approx(2.0, rel=0.05)
+
+
+def test_conduction_starts_at_a_tenth_of_the_settled_level():
+    time = np.linspace(0.0, 12e-9, 12001)
+    level = 0.5 * np.clip((time - 1e-9) / 1e-9, 0.0, 1.0)
+    assert startup.conducting_from(time, level) == pytest.approx(1.1e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        startup.conducting_from(time, np.zeros_like(time))
+
+
+def test_gear_note_is_read_from_the_deck_log(tmp_path):
+    (tmp_path / "run.log").write_text("trapezoidal run stopped short, repeated with gear\n")
+    assert startup.fell_back_to_gear(tmp_path)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 91.6\n")
+    assert not startup.fell_back_to_gear(tmp_path)
+    with pytest.raises(MeasureError):
+        startup.fell_back_to_gear(tmp_path / "missing")
 
 
 def test_harmonics_of_a_known_tone():
@@ -178,6 +225,7 @@ def test_startup_fails_without_waveform(tmp_path):
 
 def test_growing_start_prints_only_its_bound(tmp_path, monkeypatch, capsys):
     growing_start(tmp_path / "startup.txt", startup.FINAL_STOP_S)
+    (tmp_path / "run.log").write_text("")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup.main() == 0
     printed = [line for line in capsys.readouterr().out.splitlines() if " = " in line]

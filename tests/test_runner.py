@@ -83,3 +83,20 @@ def test_forward_bc_is_negative_when_the_junction_stays_reversed():
     waves = table(lambda time: 0.0 * time, core_swing=0.1)
     # 1.45 + 0.3 against 1.75 + 0.1, both in phase: the base peak meets the collector peak
     assert runner.swings(waves, 0.0, 1e-9)["bc_forward_v"] == pytest.approx(-0.1, abs=1e-3)
+
+
+def test_trapezoidal_run_is_corrected_and_gear_is_not():
+    plain = table(lambda time: 0.8 * np.ones_like(time))
+    trapezoidal = runner.evaluate(runner.Waves(plain, 0.5e-12, gear=False))
+    assert trapezoidal.freq_read_ghz == pytest.approx(77.0, rel=1e-4)
+    assert trapezoidal.freq_ghz == pytest.approx(77.0 * 1.00488, rel=2e-4)
+    gear = runner.evaluate(runner.Waves(plain, 0.125e-12, gear=True))
+    assert gear.gear and gear.freq_ghz == pytest.approx(77.0, rel=1e-4)
+
+
+def test_emitter_common_mode_at_twice_the_frequency():
+    plain = table(lambda time: 0.8 * np.ones_like(time))
+    second = 0.03 * np.sin(4 * np.pi * FREQ * plain["time"])
+    plain["v(xdut.emitp)"] = plain["v(xdut.emitp)"] + second
+    plain["v(xdut.emitn)"] = plain["v(xdut.emitn)"] + second
+    assert runner.evaluate(plain).emitter_2f0_mv == pytest.approx(30.0, rel=0.02)

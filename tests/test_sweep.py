@@ -18,3 +18,11 @@ def test_missing_or_zero_swing_fails():
         swing_spread_pct({})
     with pytest.raises(MeasureError):
         swing_spread_pct({0: [0.0, 0.2]})
+
+
+def test_step_error_in_both_orders():
+    from lobar.sweep import step_error_pct
+    assert step_error_pct(76.4, 76.3) == pytest.approx(100 * 0.1 / 76.3)
+    assert step_error_pct(76.3, 76.4) == pytest.approx(100 * 0.1 / 76.4)
+    with pytest.raises(MeasureError):
+        step_error_pct(float("nan"), 76.4)
