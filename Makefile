@@ -1,6 +1,7 @@
 # python from a virtual environment under build/, made from the system python3;
 # signoff's command benches and post scripts run "python3", so the
 # environment's bin folder goes first on PATH for every target
+SHELL := /bin/bash
 SYSTEM_PYTHON ?= /usr/bin/python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
@@ -52,19 +53,20 @@ pending:
 # crossings and the sweep's mismatch run, outside CI; each run's output,
 # failures too, is kept under runs/ and committed. two runs at a time, because
 # eight sweeps of four points each on 8 cores ran past the 30-minute time-out
+CROSSING_BENCHES ?= startup sweep
 crossings: venv layout
 	mkdir -p runs/crossings
-	@for bench in startup sweep; do \
+	@for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at every crossing"; \
-	  signoff sim runs/crossings.toml $$bench -j 2 --samples 0 > runs/crossings/$$bench.txt 2>&1 \
-	    || echo "exit $$? from signoff sim" >> runs/crossings/$$bench.txt; \
+	  signoff sim runs/crossings.toml $$bench -j 2 --samples 0 2>&1 | sed 's|$(CURDIR)/||g' > runs/crossings/$$bench.txt; \
+	  status=$${PIPESTATUS[0]}; [ $$status = 0 ] || echo "exit $$status from signoff sim" >> runs/crossings/$$bench.txt; \
 	  grep -v "^band [0-7] vtune" runs/crossings/$$bench.txt | tail -n 12; \
 	done
 
 sweep-mismatch: venv layout
 	mkdir -p runs
-	signoff sim signoff/lobar.toml sweep -j 2 --corner tt --samples 10 > runs/sweep_mismatch.txt 2>&1 \
-	  || echo "exit $$? from signoff sim" >> runs/sweep_mismatch.txt
+	signoff sim signoff/lobar.toml sweep -j 2 --corner tt --samples 10 2>&1 | sed 's|$(CURDIR)/||g' > runs/sweep_mismatch.txt; \
+	  status=$${PIPESTATUS[0]}; [ $$status = 0 ] || echo "exit $$status from signoff sim" >> runs/sweep_mismatch.txt
 	tail -n 5 runs/sweep_mismatch.txt
 
 # document plots and the datasheet's tables from the last whole run, which RUN names
