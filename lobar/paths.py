@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .measure import MeasureError
-from .runner import ROOT
+from .runner import ROOT, run_timed
 
 LEAF_CELLS = ("lobar_core", "lobar_var", "lobar_bank")
 CARRIED_PH = 0.5
@@ -104,8 +104,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as error:
-        print(f"paths: {error}")
-        sys.exit(1)
+    sys.exit(run_timed("paths", main))

@@ -63,12 +63,12 @@ def main():
         forward_peak = max(forward_peak, result.bc_forward_v)
         if result.oscillating:
             emitter_2f0 = max(emitter_2f0, result.emitter_2f0_mv)
-        print(f"band {band} vtune {vtune:.3f} V: {result.freq_ghz:.3f} GHz ({result.freq_read_ghz:.3f} as read"
-              f"{', gear' if result.gear else ''}), {result.amplitude_v:.3f} V peak, "
+        print(f"band {band} vtune {vtune:.3f} V: {result.freq_ghz:.3f} GHz, {result.amplitude_v:.3f} V peak, "
               f"growth {result.growth_pct:.1f} %, base swing {result.base_swing_v:.3f} V, "
               f"collector swing {result.collector_swing_v:.3f} V, V_E {result.ve_v:.3f} V, "
               f"peak VCE {result.vce_peak_v:.3f} V, peak forward B-C {result.bc_forward_v:.3f} V, "
-              f"emitter common mode at 2f0 {result.emitter_2f0_mv:.1f} mV"
+              f"emitter common mode at 2f0 {result.emitter_2f0_mv:.1f} mV, "
+              f"read {result.freq_read_ghz:.3f} GHz" + (" with gear" if result.gear else "")
               + ("" if result.oscillating else ", not oscillating"))
         bands.setdefault(band, []).append((vtune, result.freq_ghz, result.oscillating))
         swings.setdefault(band, []).append(result.base_swing_v)
