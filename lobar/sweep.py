@@ -91,7 +91,7 @@ def main():
         print(f"swing_spread_pct = {swing_spread_pct(swings):.4f}")
         print(f"emitter_2f0_mv = {emitter_2f0:.2f}")
     else:
-        print(f"peak VCE, forward B-C voltage and swing spread not measured: some bands do not settle "
+        print(f"peak VCE, forward B-C voltage, swing spread and emitter 2f0 not measured: some bands do not settle "
               f"({vce_peak:.4f} V and {forward_peak:.4f} V over the points that ran)")
     if complete:
         margin, best = coverage_margin(oscillating, *WINDOW_GHZ)

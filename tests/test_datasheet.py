@@ -69,6 +69,10 @@ def test_every_table(tmp_path):
     assert "   * - Pushing at mid-tune (GHz/V)\n     - 0.61\n" in text
     assert "     - not measured, some bands do not settle" in text
     assert "     - -50.5 for 10 mV\n" in text
+    assert "   * - Peak VCE from enable, band 4 (V)\n     - 1.754\n" in text
+    assert ("   * - Emitter common mode at 2f0, largest over the sweep (mV)\n     - 41.2\n     - 41.2\n"
+            "     - not measured, some bands do not settle") in text
+    assert "   * - Step-corrected frequency against a 0.125 ps run, band 4 (%)\n     - 0.013\n" in text
 
     # mismatch table
     assert "   * - Start-up time t90 at band 4 (ns)\n     - 2.20 to 2.47\n" in text
