@@ -46,9 +46,12 @@ def picture(layout, cells, path):
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
-drawn = [item for item in (draw_core(layout), draw_var(layout), draw_bank(layout)) if item is not None]
+drawn = []
+for result in (draw_core(layout), draw_var(layout), draw_bank(layout)):
+    drawn += result if isinstance(result, list) else [result] if result is not None else []
 for item in drawn:
-    write(layout, item.cell)
+    if item.written:
+        write(layout, item.cell)
     item.report()
 if PNG:
-    picture(layout, [item.cell for item in drawn], PNG)
+    picture(layout, [item.cell for item in drawn if item.written], PNG)

@@ -146,8 +146,9 @@ class Switch:
 class Drawn:
     """A drawn leaf cell with its tank current paths and the netlist straps that carry them."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, written=True):
         self.cell = cell
+        self.written = written
         self.paths = []
         self.straps = {}
 
