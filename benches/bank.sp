@@ -1,4 +1,5 @@
 lobar_bank band bank C and Q at 77 GHz, large signal
+.include circuits/lobar_bank.spice
 
 .param fdrv=77g vbase=1.4 vpk=0.25 periods=20
 .param tper={1/fdrv} tstep={tper/200} tstart={20*tper} tstop={tstart+periods*tper}
@@ -84,8 +85,8 @@ bc7s p7s 0 v=(i(vdn7)-i(vdp7))/2*v(sine)
 
 .option reltol=1e-4
 .save v(p0c) v(p0s) v(p1c) v(p1s) v(p2c) v(p2s) v(p4c) v(p4s) v(p7c) v(p7s)
-.save v(g0b0) v(g0b2) v(xc0.b0c1p) v(xc0.b0c1n) v(xc0.b2c8p) v(xc0.b2c8n)
-.save v(xc4.b0c1p) v(xc7.b0c1p) v(off0) v(off4)
+.save v(g0b0) v(g0b2) v(xc0.xb0c2.xunit.swp) v(xc0.xb0c2.xunit.swn) v(xc0.xb2c1.xunit.swp) v(xc0.xb2c1.xunit.swn)
+.save v(xc4.xb0c2.xunit.swp) v(xc7.xb0c2.xunit.swp) v(off0) v(off4)
 
 .control
 tran $&tstep $&tstop 0 $&tstep
@@ -131,20 +132,20 @@ meas tran code4_sin integ v(p4s) from=$&tstart to=$&tstop
 meas tran code7_cos integ v(p7c) from=$&tstart to=$&tstop
 meas tran code7_sin integ v(p7s) from=$&tstart to=$&tstop
 
-* off switches at code 0, drain and source of the first and last unit
-* The layout labels the switch nodes, so the extracted netlist keeps their schematic names.
-let dg_b0p = v(xc0.b0c1p) - v(g0b0)
-let dg_b0n = v(xc0.b0c1n) - v(g0b0)
-let dg_b2p = v(xc0.b2c8p) - v(g0b2)
-let dg_b2n = v(xc0.b2c8n) - v(g0b2)
+* off switches at code 0, drain and source of the units farthest from and nearest to the ports
+* The unit layout labels its switch nodes, so the extracted netlist keeps their schematic names.
+let dg_b0p = v(xc0.xb0c2.xunit.swp) - v(g0b0)
+let dg_b0n = v(xc0.xb0c2.xunit.swn) - v(g0b0)
+let dg_b2p = v(xc0.xb2c1.xunit.swp) - v(g0b2)
+let dg_b2n = v(xc0.xb2c1.xunit.swn) - v(g0b2)
 meas tran vdg_b0p max dg_b0p from=$&tstart to=$&tstop
 meas tran vdg_b0n max dg_b0n from=$&tstart to=$&tstop
 meas tran vdg_b2p max dg_b2p from=$&tstart to=$&tstop
 meas tran vdg_b2n max dg_b2n from=$&tstart to=$&tstop
 
 * switch nodes: bit 0 on at code 7, bit 0 off at code 4
-meas tran on_node avg v(xc7.b0c1p) from=$&tstart to=$&tstop
-meas tran off_node avg v(xc4.b0c1p) from=$&tstart to=$&tstop
+meas tran on_node avg v(xc7.xb0c2.xunit.swp) from=$&tstart to=$&tstop
+meas tran off_node avg v(xc4.xb0c2.xunit.swp) from=$&tstart to=$&tstop
 meas tran level0 avg v(off0) from=$&tstart to=$&tstop
 meas tran level4 avg v(off4) from=$&tstart to=$&tstop
 

@@ -1,101 +1,74 @@
-* The bank switch width follows the unit cap area, which holds Q_on and the on/off ratio and moves only the step.
+* band bank: unit rows under the topmetal2 base buses, the larger bits nearest the ports; the
+* straps carry the layout's estimates of the bus segments and of each unit's own path
+
+* a unit with its own path, from the base pad through the plate to the switch
+.subckt lobar_bank_slot basep basen gate lev gnd
+xs_bank_unit_p basep up strap l=1.18p r=0.4677 $ half the plate, its metal5 and the metal1 bar
+xs_bank_unit_n basen un strap l=1.18p r=0.4677 $ mirror of xs_bank_unit_p
+xunit up un gate lev gnd lobar_bank_unit
+.ends lobar_bank_slot
+
 .subckt lobar_bank basep basen band0 band1 band2 voff gnd
-+ unit_side=1.8u unit_width={0.71e6*unit_side*unit_side}
 
-* band bit 0
-xcapb0c1p basep b0c1p cap_cmim w={unit_side} l={unit_side} $ 5.2 fF, 5.5 fF step per side for two units
-xcapb0c1n basen b0c1n cap_cmim w={unit_side} l={unit_side} $ as xcapb0c1p
-xswb0c1 b0c1p band0 b0c1n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ 2.3 um in two fingers, q on 2.75 at ratio 2.9 at tt
-xpullb0c1p b0c1p lev0 gnd rhigh w=0.5u l=7.7u $ 25 kohm of rhigh in a third of the area of 10 kohm rppd, so a third of its capacitance
-xpullb0c1n b0c1n lev0 gnd rhigh w=0.5u l=7.7u $ as xpullb0c1p
-xcapb0c2p basep b0c2p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb0c2n basen b0c2n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb0c2 b0c2p band0 b0c2n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb0c2p b0c2p lev0 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb0c2n b0c2n lev0 gnd rhigh w=0.5u l=7.7u $ unit cell
+xd1 gnd gnd gnd gnd gnd lobar_bank_unit $ dummy row at the top edge, under the ports
 
-* band bit 1
-xcapb1c1p basep b1c1p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb1c1n basen b1c1n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb1c1 b1c1p band1 b1c1n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb1c1p b1c1p lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb1c1n b1c1n lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb1c2p basep b1c2p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb1c2n basen b1c2n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb1c2 b1c2p band1 b1c2n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb1c2p b1c2p lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb1c2n b1c2n lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb1c3p basep b1c3p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb1c3n basen b1c3n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb1c3 b1c3p band1 b1c3n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb1c3p b1c3p lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb1c3n b1c3n lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb1c4p basep b1c4p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb1c4n basen b1c4n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb1c4 b1c4p band1 b1c4n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb1c4p b1c4p lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb1c4n b1c4n lev1 gnd rhigh w=0.5u l=7.7u $ unit cell
+xs_bank_bus_1_p basep tap1p strap l=0.93p r=0.0185 $ bus from the port over the dummy row to the first tap
+xs_bank_bus_1_n basen tap1n strap l=0.93p r=0.0185 $ as xs_bank_bus_1_p
+xb2c1 tap1p tap1n band2 lev2 gnd lobar_bank_slot
 
-* band bit 2
-xcapb2c1p basep b2c1p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c1n basen b2c1n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c1 b2c1p band2 b2c1n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c1p b2c1p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c1n b2c1n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c2p basep b2c2p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c2n basen b2c2n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c2 b2c2p band2 b2c2n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c2p b2c2p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c2n b2c2n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c3p basep b2c3p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c3n basen b2c3n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c3 b2c3p band2 b2c3n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c3p b2c3p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c3n b2c3n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c4p basep b2c4p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c4n basen b2c4n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c4 b2c4p band2 b2c4n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c4p b2c4p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c4n b2c4n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c5p basep b2c5p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c5n basen b2c5n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c5 b2c5p band2 b2c5n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c5p b2c5p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c5n b2c5n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c6p basep b2c6p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c6n basen b2c6n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c6 b2c6p band2 b2c6n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c6p b2c6p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c6n b2c6n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c7p basep b2c7p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c7n basen b2c7n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c7 b2c7p band2 b2c7n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c7p b2c7p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c7n b2c7n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xcapb2c8p basep b2c8p cap_cmim w={unit_side} l={unit_side} $ unit cell
-xcapb2c8n basen b2c8n cap_cmim w={unit_side} l={unit_side} $ unit cell
-xswb2c8 b2c8p band2 b2c8n gnd sg13_lv_nmos w={unit_width} l=0.13u ng=2 $ unit cell
-xpullb2c8p b2c8p lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
-xpullb2c8n b2c8n lev2 gnd rhigh w=0.5u l=7.7u $ unit cell
+xs_bank_bus_2_p tap1p tap2p strap l=0.80p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_2_n tap1n tap2n strap l=0.80p r=0.0110 $ as xs_bank_bus_2_p
+xb2c2 tap2p tap2n band2 lev2 gnd lobar_bank_slot
 
-* off-state levels
-* An off unit's switch nodes sit at voff, so its drain junctions stay reverse biased over the swing and
-* its switch capacitance drops. An on bit grounds its level.
-xroff0 voff lev0 gnd rppd w=0.5u l=40u $ 20 kohm, about 40 ua per on bit at 27 c
-xmlev0 lev0 band0 gnd gnd sg13_lv_nmos w=1u l=0.13u $ on-unit nodes within 30 mv of ground
-xroff1 voff lev1 gnd rppd w=0.5u l=40u
-xmlev1 lev1 band1 gnd gnd sg13_lv_nmos w=1u l=0.13u
-xroff2 voff lev2 gnd rppd w=0.5u l=40u
-xmlev2 lev2 band2 gnd gnd sg13_lv_nmos w=1u l=0.13u
+xs_bank_bus_3_p tap2p tap3p strap l=0.84p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_3_n tap2n tap3n strap l=0.84p r=0.0110 $ as xs_bank_bus_3_p
+xb2c3 tap3p tap3n band2 lev2 gnd lobar_bank_slot
 
-xcapd1p gnd gnd cap_cmim w=1.8u l=1.8u $ dummy unit above the bank
-xcapd1n gnd gnd cap_cmim w=1.8u l=1.8u $ dummy unit above the bank
-xswd1 gnd gnd gnd gnd sg13_lv_nmos w=2.3u l=0.13u ng=2 $ dummy unit above the bank
-xpulld1p gnd gnd gnd rhigh w=0.5u l=7.7u $ dummy unit above the bank
-xpulld1n gnd gnd gnd rhigh w=0.5u l=7.7u $ dummy unit above the bank
-xcapd2p gnd gnd cap_cmim w=1.8u l=1.8u $ dummy unit below the bank
-xcapd2n gnd gnd cap_cmim w=1.8u l=1.8u $ dummy unit below the bank
-xswd2 gnd gnd gnd gnd sg13_lv_nmos w=2.3u l=0.13u ng=2 $ dummy unit below the bank
-xpulld2p gnd gnd gnd rhigh w=0.5u l=7.7u $ dummy unit below the bank
-xpulld2n gnd gnd gnd rhigh w=0.5u l=7.7u $ dummy unit below the bank
+xs_bank_bus_4_p tap3p tap4p strap l=0.85p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_4_n tap3n tap4n strap l=0.85p r=0.0110 $ as xs_bank_bus_4_p
+xb2c4 tap4p tap4n band2 lev2 gnd lobar_bank_slot
+
+xs_bank_bus_5_p tap4p tap5p strap l=0.86p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_5_n tap4n tap5n strap l=0.86p r=0.0110 $ as xs_bank_bus_5_p
+xb2c5 tap5p tap5n band2 lev2 gnd lobar_bank_slot
+
+xs_bank_bus_6_p tap5p tap6p strap l=0.86p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_6_n tap5n tap6n strap l=0.86p r=0.0110 $ as xs_bank_bus_6_p
+xb2c6 tap6p tap6n band2 lev2 gnd lobar_bank_slot
+
+xs_bank_bus_7_p tap6p tap7p strap l=0.87p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_7_n tap6n tap7n strap l=0.87p r=0.0110 $ as xs_bank_bus_7_p
+xb2c7 tap7p tap7n band2 lev2 gnd lobar_bank_slot
+
+xs_bank_bus_8_p tap7p tap8p strap l=0.87p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_8_n tap7n tap8n strap l=0.87p r=0.0110 $ as xs_bank_bus_8_p
+xb2c8 tap8p tap8n band2 lev2 gnd lobar_bank_slot
+
+xs_bank_bus_9_p tap8p tap9p strap l=0.87p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_9_n tap8n tap9n strap l=0.87p r=0.0110 $ as xs_bank_bus_9_p
+xb1c1 tap9p tap9n band1 lev1 gnd lobar_bank_slot
+
+xs_bank_bus_10_p tap9p tap10p strap l=0.87p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_10_n tap9n tap10n strap l=0.87p r=0.0110 $ as xs_bank_bus_10_p
+xb1c2 tap10p tap10n band1 lev1 gnd lobar_bank_slot
+
+xs_bank_bus_11_p tap10p tap11p strap l=0.87p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_11_n tap10n tap11n strap l=0.87p r=0.0110 $ as xs_bank_bus_11_p
+xb1c3 tap11p tap11n band1 lev1 gnd lobar_bank_slot
+
+xs_bank_bus_12_p tap11p tap12p strap l=0.87p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_12_n tap11n tap12n strap l=0.87p r=0.0110 $ as xs_bank_bus_12_p
+xb1c4 tap12p tap12n band1 lev1 gnd lobar_bank_slot
+
+xs_bank_bus_13_p tap12p tap13p strap l=0.87p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_13_n tap12n tap13n strap l=0.87p r=0.0110 $ as xs_bank_bus_13_p
+xb0c1 tap13p tap13n band0 lev0 gnd lobar_bank_slot
+
+xs_bank_bus_14_p tap13p tap14p strap l=0.87p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_14_n tap13n tap14n strap l=0.87p r=0.0110 $ as xs_bank_bus_14_p
+xb0c2 tap14p tap14n band0 lev0 gnd lobar_bank_slot
+
+xd2 gnd gnd gnd gnd gnd lobar_bank_unit $ dummy row at the bottom, above the level cell
+
+xlevel voff band0 band1 band2 lev0 lev1 lev2 gnd lobar_bank_level
 .ends lobar_bank

@@ -1,5 +1,7 @@
 * the drawn varactor pair and bank joined at the base nodes; the straps carry the wiring
 * inductance that capacitance-only extraction does not see, from the layout script's estimates
+.include lobar_bank.spice
+
 .subckt lobar_tune basep basen vtunep vtunen band0 band1 band2 voff gnd
 
 * varactor pair
@@ -7,10 +9,7 @@ xvar varbp varbn vtunep vtunen gnd lobar_var
 xs_var_base_p basep varbp strap l=0.01p r=0.001
 xs_var_base_n basen varbn strap l=0.01p r=0.001
 
-* band bank
-xbank bankbp bankbn band0 band1 band2 voff gnd lobar_bank
-* mean of the bank's port-to-unit paths, with the mutual of the opposed p and n buses taken off
-xs_bank_base_p basep bankbp strap l=7.63p r=0.556
-xs_bank_base_n basen bankbn strap l=7.63p r=0.556
+* band bank, its base buses carried inside lobar_bank
+xbank basep basen band0 band1 band2 voff gnd lobar_bank
 
 .ends lobar_tune

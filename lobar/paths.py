@@ -9,7 +9,7 @@ from pathlib import Path
 from .measure import MeasureError
 from .runner import ROOT, run_timed
 
-LEAF_CELLS = ("lobar_core", "lobar_var", "lobar_bank")
+LEAF_CELLS = ("lobar_core", "lobar_var", "lobar_bank_unit", "lobar_bank_level")
 CARRIED_PH = 0.5
 LAYOUT_TIMEOUT_S = 300
 
