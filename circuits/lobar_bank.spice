@@ -71,4 +71,13 @@ xb0c2 tap14p tap14n band0 lev0 gnd lobar_bank_slot
 xd2 gnd gnd gnd gnd gnd lobar_bank_unit $ dummy row at the bottom, above the level cell
 
 xlevel voff band0 band1 band2 lev0 lev1 lev2 gnd lobar_bank_level
+
+* estimated bus wire loads, from the extraction of the bank when it was drawn as one cell with these buses:
+* 3.9 ff from each bus to ground and 4.8 ff per side between them, split over the two ends of the ladder
+xwbp basep gnd cparasitic c=1.95f
+xwbn basen gnd cparasitic c=1.95f
+xwtp tap14p gnd cparasitic c=1.95f
+xwtn tap14n gnd cparasitic c=1.95f
+xwpn basep basen cparasitic c=1.2f
+xwtpn tap14p tap14n cparasitic c=1.2f
 .ends lobar_bank
