@@ -9,6 +9,8 @@ signed mutuals of every pair of parallel pieces. Resistance is the DC sheet figu
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from .measure import MeasureError
 
 # thickness (um), sheet resistance (ohm/sq) and height of the middle over the substrate (um),
@@ -22,6 +24,10 @@ LAYERS = {
     "topmetal1": (2.0, 0.018, 10.37),
     "topmetal2": (3.0, 0.011, 17.67),
 }
+
+# points across the width and through the thickness of a section, for the mean distance
+SECTION_POINTS = (24, 3)
+PLATE_THICKNESS = 0.1
 
 # the kit's RF model of the MIM capacitor: series inductance of a plate that the current crosses
 PLATE_PH_PER_UM = 0.353
@@ -118,16 +124,34 @@ class Piece:
         return value / 3 if self.tapped else value
 
 
+def section(piece):
+    """Points of the piece's cross-section: position across its axis and height."""
+    centre, height = piece.across
+    thickness = PLATE_THICKNESS if piece.layer == "mim" else LAYERS[piece.layer][0]
+    across = (np.arange(SECTION_POINTS[0]) + 0.5) / SECTION_POINTS[0] - 0.5
+    up = (np.arange(SECTION_POINTS[1]) + 0.5) / SECTION_POINTS[1] - 0.5
+    grid_across, grid_up = np.meshgrid(centre + piece.width * across, height + thickness * up)
+    return grid_across.ravel(), grid_up.ravel()
+
+
+def mean_distance(first, second):
+    """Geometric mean distance of the two cross-sections, at which two filaments have the bars' mutual."""
+    (x1, z1), (x2, z2) = section(first), section(second)
+    distance = np.hypot(x1[:, None] - x2[None, :], z1[:, None] - z2[None, :])
+    if np.any(distance <= 0):
+        raise MeasureError("two parallel pieces overlap in section")
+    return float(np.exp(np.mean(np.log(distance))))
+
+
 def pair_mutual_ph(first, second):
-    """Signed mutual of two pieces: zero unless parallel, negative for opposed currents."""
+    """Signed mutual of two pieces: zero unless parallel, negative for opposed currents.
+
+    Wide pieces close together couple through the geometric mean distance of their sections, not
+    through the distance of their middles, which would put the mutual above the selfs."""
     if first.layer == "mim" or second.layer == "mim" or first.axis != second.axis:
         return 0.0
     (a1, a2), (b1, b2) = first.span, second.span
-    (c1, h1), (c2, h2) = first.across, second.across
-    distance = math.hypot(c1 - c2, h1 - h2)
-    if distance <= 0:
-        raise MeasureError("two parallel pieces lie on one line")
-    value = first.sign * second.sign * mutual_ph(a2 - a1, b2 - b1, b1 - a1, distance)
+    value = first.sign * second.sign * mutual_ph(a2 - a1, b2 - b1, b1 - a1, mean_distance(first, second))
     return value * (0.5 if first.tapped else 1.0) * (0.5 if second.tapped else 1.0)
 
 
