@@ -19,13 +19,13 @@ xdvtp vtunep gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the varactor catho
 xdvtn vtunen gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the anode bias
 
 * drawn core paths, lumped at its ports
-xs_core_base_p padp basep strap l=0.01p r=0.001
-xs_core_base_n padn basen strap l=0.01p r=0.001
-xs_core_col_p cpadp colp strap l=0.01p r=0.001
-xs_core_col_n cpadn coln strap l=0.01p r=0.001
-xs_core_emit_p epadp emitp strap l=0.01p r=0.001
-xs_core_emit_n epadn emitn strap l=0.01p r=0.001
-xs_ce_return ret gnd strap l=0.01p r=0.001
+xs_core_base_p padp basep strap l=3.28p r=0.149 ; base port along the band under the hbt, fed from its axis end
+xs_core_base_n padn basen strap l=3.28p r=0.149 ; as xs_core_base_p
+xs_core_col_p cpadp colp strap l=2.60p r=0.043 ; collector under c1 to the outboard stack, topmetal2 down to the port
+xs_core_col_n cpadn coln strap l=2.60p r=0.043 ; as xs_core_col_p
+xs_core_emit_p epadp emitp strap l=9.38p r=0.910 ; c1's plate along the emitter strip, down its far end to the port
+xs_core_emit_n epadn emitn strap l=9.38p r=0.910 ; as xs_core_emit_p
+xs_ce_return ret gnd strap l=3.33p r=0.091 ; common mode: both c_e plates crossed in parallel, the strap up the axis
 
 * emitter chokes
 xleep epadp rep inductor l=300p ; 145 ohm at 77 ghz keeps r_e off the tank
