@@ -6,7 +6,7 @@ lobar_core collector current and base capacitance at 77 GHz
 vcol col 0 {vdd}
 vbp bp 0 dc {vbase} ac 0.5
 vbn bn 0 dc {vbase} ac 0.5 180
-xdut bp bn col col ep en rp rn 0 0 lobar_core
+xdut bp bn col col ep en rp rn 0 0 0 lobar_core
 xleep ep rp inductor l=300p
 xleen en rn inductor l=300p
 

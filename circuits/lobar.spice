@@ -13,19 +13,21 @@ xrdamp vbb vbbt gnd rsil w=4u l=10u ; about 20 ohm, a few mv of base-current dro
 * tank
 xlbp vbbt padp inductor l=13.2p ; centres the bands on 76.5 ghz at tt with the extracted core and tune
 xlbn vbbt padn inductor l=13.2p ; as xlbp
-xcore basep basen colp coln emitp emitn rep ren ret gnd lobar_core
+xcore basep basen colp coln emitp emitn rep ren retp retn gnd lobar_core
 xtune padp padn vtunep vtunen band0 band1 band2 voff gnd lobar_tune
 xdvtp vtunep gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the varactor cathodes
 xdvtn vtunen gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the anode bias
 
 * drawn core paths, lumped at its ports
-xs_core_base_p padp basep strap l=3.28p r=0.149 ; base port along the band under the hbt, fed from its axis end
-xs_core_base_n padn basen strap l=3.28p r=0.149 ; as xs_core_base_p
-xs_core_col_p cpadp colp strap l=2.60p r=0.043 ; collector under c1 to the outboard stack, topmetal2 down to the port
-xs_core_col_n cpadn coln strap l=2.60p r=0.043 ; as xs_core_col_p
-xs_core_emit_p epadp emitp strap l=9.38p r=0.910 ; c1's plate along the emitter strip, down its far end to the port
-xs_core_emit_n epadn emitn strap l=9.38p r=0.910 ; as xs_core_emit_p
-xs_ce_return ret gnd strap l=3.33p r=0.091 ; common mode: both c_e plates crossed in parallel, the strap up the axis
+xs_core_base_p padp basep strap l=3.72p r=0.0532 ; topmetal2 port at the bottom edge, the plate up the hbt's base bar
+xs_core_base_n padn basen strap l=3.72p r=0.0532 ; as xs_core_base_p
+xs_core_col_p cpadp colp strap l=5.71p r=0.3146 ; collector plate between hbt and axis down to the topmetal1 port
+xs_core_col_n cpadn coln strap l=5.71p r=0.3146 ; as xs_core_col_p
+xs_core_emit_p epadp emitp strap l=4.04p r=0.1809 ; emitter sheet down the strip to its metal5 tab
+xs_core_emit_n epadn emitn strap l=4.04p r=0.1809 ; as xs_core_emit_p
+xs_ce_p retp cer strap l=0.02p r=0.0185 ; emitter sheet out under c_e, its top plate back to the port on the axis side
+xs_ce_n retn cer strap l=0.02p r=0.0185 ; as xs_ce_p
+xs_ce_return cer gnd strap l=0.01p r=0.001
 
 * emitter chokes
 xleep epadp rep inductor l=300p ; 145 ohm at 77 ghz keeps r_e off the tank

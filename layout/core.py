@@ -3,12 +3,13 @@ from sheet import Drawn, Piece, Sheet, halves
 # device sizes, as in circuits/lobar_core.spice
 CORE = {
     "q": {"Nx": 10},
-    "c1": {"w": 9.0, "l": 9.0},
-    "ce": {"w": 13.0, "l": 13.0},
+    "c1": {"w": 4.5, "l": 17.95},
+    "ce": {"w": 8.0, "l": 21.1},
     "re": {"w": 4.0, "l": 40.0},
 }
 
 # kit spacings the floorplan is packed to
+METAL_SPACE = 0.23
 TOPMETAL1_SPACE = 1.64
 TOPMETAL2_SPACE = 2.0
 METAL5_WIDE_SPACE = 0.6
@@ -16,14 +17,19 @@ MIM_ENCLOSURE = 0.6
 TOPVIA1_ROW = 1.26
 TOPVIA2_ROW = 1.9
 
+# the cmim pcell draws its topmetal1 plate inside the mim by these insets
+TOP_PLATE_INSET_X = 0.22
+TOP_PLATE_INSET_Y = 0.47
+
 
 def mirrored(pieces):
     return [Piece(p.layer, -p.x1, p.y1, -p.x2, p.y2, p.width, p.tapped) for p in pieces]
 
 
-# n half at x > 0: the hbt along the bottom with its base band under it, c1 on
-# the hbt at the axis, c_e above c1 at the axis, the collector dropping on
-# topmetal2 to the bottom edge beside the base port
+# n half at x > 0: the hbt turned so that its strips run up the cell, collector
+# bar towards the axis and base bar outboard; c_e sits on the hbt with the
+# emitter strip along its inner edge, so both of its plates are fed from the
+# side facing the axis, and c1 sits outboard of c_e the same way
 def draw_core(layout):
     top = layout.create_cell("lobar_core")
     half = layout.create_cell("lobar_core_half")
@@ -35,165 +41,137 @@ def draw_core(layout):
     rew, rel = CORE["re"]["w"], CORE["re"]["l"]
     span = 1.85 * (nx - 1)
 
-    # hbt bars as the pcell draws them
-    qx, qy = 3.85, 5.0
-    bar_right = qx + span + 0.975
-    strip_left, strip_right = qx - 0.925, qx + span + 0.925
-    strip_low, strip_high = qy - 0.785, qy + 0.77
-    base_bar_high = qy - 1.02
-    col_low = qy + 1.02
+    # hbt bars as the pcell draws them, turned by 90 degrees
+    qx, qy = 4.0, 6.0
+    strip_left, strip_right = qx - 0.77, qx + 0.785
+    strip_low, strip_high = qy - 0.925, qy + span + 0.925
+    col_bar_left, col_bar_right = qx - 1.46, qx - 1.02
+    base_bar_left = qx + 1.02
+    bar_low, bar_high = qy - 0.975, qy + span + 0.975
+    strip_mid = (strip_low + strip_high) / 2
 
-    # c1 on the hbt, its lower edge on the emitter strip, top plate fed from the base band
-    c1x, c1y = 0.9, qy - 0.25
-    c1_top_left, c1_top_right = c1x + 0.09, c1x + c1w - 0.09
-    c1_plate_left, c1_plate_right = c1x - MIM_ENCLOSURE, c1x + c1w + MIM_ENCLOSURE
-    band_left = TOPMETAL2_SPACE / 2
-    band_high = c1y - MIM_ENCLOSURE - METAL5_WIDE_SPACE
+    # c_e on the hbt, its bottom plate the emitter sheet starting at the strip
+    cex = strip_left + MIM_ENCLOSURE
+    cey = strip_mid - cel / 2
+    ce_top_right = cex + cew - TOP_PLATE_INSET_X
+    sheet_low, sheet_high = cey - MIM_ENCLOSURE, cey + cel + MIM_ENCLOSURE
 
-    # emitter climbs past c1's top plate to topmetal1 under c_e's lower edge
-    feed_low = c1y + c1l - 0.09 + TOPMETAL1_SPACE + 0.06
-    feed_high = feed_low + TOPVIA1_ROW + 0.04
-    feed_right = c1x + c1w
-    cex = TOPMETAL1_SPACE / 2 - 0.1
-    cey = feed_high + METAL5_WIDE_SPACE + 0.04 + MIM_ENCLOSURE
-    ce_plate_low, ce_plate_high = cey - MIM_ENCLOSURE, cey + cel + MIM_ENCLOSURE
+    # emitter sheet runs on past c_e to a topvia1 row under c1's top plate
+    emit_top_left = ce_top_right + TOPMETAL1_SPACE
+    via_row_right = emit_top_left + TOPVIA1_ROW + 0.04
+    c1x = via_row_right + METAL5_WIDE_SPACE + MIM_ENCLOSURE
+    c1y = strip_mid - c1l / 2
+    c1_right = c1x + c1w
+    outer = c1_right + MIM_ENCLOSURE
 
-    # collector stack outboard of c1, topmetal2 down to the bottom edge
-    col_left = c1_plate_right + METAL5_WIDE_SPACE
-    col_thick_left = c1_top_right + TOPMETAL2_SPACE + 0.05
-    col_m5_low = strip_high + METAL5_WIDE_SPACE
-    col_high = c1y + c1l - 1.25
+    # ports along the bottom edge
+    band_high = 2.0
+    col_left = METAL_SPACE / 2 + 0.2
+    col_thick_right = strip_left - METAL5_WIDE_SPACE
+    col_top_left = TOPMETAL1_SPACE / 2
+    base_plate_left = strip_right + METAL5_WIDE_SPACE
 
-    s.device("npn13G2", {"Nx": nx}, qx, qy)
-    s.device("cmim", {"w": c1w, "l": c1l}, c1x, c1y)
+    s.device("npn13G2", {"Nx": nx}, qx, qy, rotation=1)
     s.device("cmim", {"w": cew, "l": cel}, cex, cey)
+    s.device("cmim", {"w": c1w, "l": c1l}, c1x, c1y)
 
-    # base band under the hbt, thick metal only as far as c1
-    s.rect("metal1", band_left, 0.0, bar_right, base_bar_high)
-    s.stack("metal1", "metal5", band_left, 0.0, bar_right, band_high)
-    s.rect("topmetal1", band_left, 0.0, c1_top_right, band_high)
-    s.rect("topmetal2", band_left, 0.0, c1_top_right, band_high)
-    s.vias("metal5", band_left, 0.0, c1_top_right, band_high)
-    s.vias("topmetal1", band_left, 0.0, c1_top_right, band_high)
-    # the pcell pulls its top plate in from the mim edge, so the strap overlaps it inside the mim
-    s.rect("topmetal1", c1_top_left, 0.0, c1_top_right, c1y + 1.0)
-
-    # emitter strip to metal5, which is c1's bottom plate, on up to c_e's feed
-    emit_stack = (strip_left, strip_low, strip_right, strip_high)
-    for metal in ("metal3", "metal4", "metal5"):
-        s.rect(metal, *emit_stack)
+    # emitter strip up to metal5, the sheet under c_e and on to the via row
+    for metal in ("metal3", "metal4"):
+        s.rect(metal, strip_left, strip_low, strip_right, strip_high)
     for metal in ("metal2", "metal3", "metal4"):
-        s.vias(metal, *emit_stack)
-    s.rect("metal5", c1_plate_left, c1y + c1l, c1_plate_right, feed_high)
-    s.vias("metal5", band_left, feed_low, feed_right, feed_high)
-    s.rect("topmetal1", band_left, feed_low, feed_right, cey + 1.0)
+        s.vias(metal, strip_left, strip_low, strip_right, strip_high)
+    s.rect("metal5", strip_left, sheet_low, via_row_right, sheet_high)
+    s.vias("metal5", emit_top_left, c1y + TOP_PLATE_INSET_Y, via_row_right, c1y + c1l - TOP_PLATE_INSET_Y)
+    s.rect("topmetal1", emit_top_left, c1y + TOP_PLATE_INSET_Y, c1x + 1.0, c1y + c1l - TOP_PLATE_INSET_Y)
 
-    # collector: bar widened, metal2 and metal3 under c1, full stack outboard
-    s.rect("metal1", strip_left, col_low, strip_right, col_m5_low + 0.5)
-    s.vias("metal1", strip_left, col_low + 0.08, strip_right, col_m5_low + 0.5)
-    for metal in ("metal2", "metal3"):
-        s.rect(metal, strip_left, col_low + 0.08, strip_right, col_high)
-    s.vias("metal2", strip_left, col_low + 0.08, strip_right, col_high)
-    s.rect("metal4", col_left, col_low + 0.08, strip_right, col_high)
-    s.vias("metal3", col_left, col_low + 0.08, strip_right, col_high)
-    s.rect("metal5", col_left, col_m5_low, strip_right, col_high)
-    s.vias("metal4", col_left, col_m5_low, strip_right, col_high)
-    s.rect("topmetal1", col_thick_left, col_m5_low, strip_right, col_high)
-    s.vias("metal5", col_thick_left, col_m5_low, strip_right, col_high)
-    s.rect("topmetal2", col_thick_left, 0.0, strip_right, col_high)
-    s.vias("topmetal1", col_thick_left, col_m5_low, strip_right, col_high)
+    # emitter port: the sheet drops to the bottom edge over the strip
+    s.rect("metal5", strip_left, 0.0, strip_right, sheet_low)
 
-    # emitter port: the strip's far end down to the bottom edge on metal5
-    emit_left = bar_right + METAL5_WIDE_SPACE
-    emit_right = emit_left + 2.0
-    s.rect("metal5", strip_right - 0.5, strip_low, emit_right, strip_high)
-    s.rect("metal5", emit_left, 0.0, emit_right, strip_high)
+    # return plate: c_e's top plate widened towards the axis
+    s.rect("topmetal1", col_top_left, cey + TOP_PLATE_INSET_Y, cex + 1.0, cey + cel - TOP_PLATE_INSET_Y)
 
-    # c_e's bottom plate runs on to the axis, where the mirror joins it
-    s.rect("metal5", 0.0, ce_plate_low, cex, ce_plate_high)
+    # collector: bar widened towards the axis on metal1 to metal4, down to the bottom edge
+    s.rect("metal1", col_left, bar_low, col_bar_right, bar_high)
+    s.rect("metal1", col_left, 0.0, col_bar_left, bar_low)
+    s.stack("metal1", "metal4", col_left, 0.0, col_bar_right - 0.02, bar_high)
+    s.stack("metal4", "metal5", col_left, 0.0, col_thick_right, band_high)
+    s.rect("topmetal1", col_top_left, 0.0, col_thick_right, band_high)
+    s.vias("metal5", col_top_left, 0.0, col_thick_right, band_high)
+
+    # base: bar widened outboard under c_e and c1 on metal1 to metal4, c1's bottom plate on via4
+    s.rect("metal1", base_bar_left, 0.0, outer, bar_high)
+    s.stack("metal1", "metal4", base_plate_left, 0.0, outer, max(bar_high, c1y + c1l + MIM_ENCLOSURE))
+    s.vias("metal4", c1x - MIM_ENCLOSURE, c1y - MIM_ENCLOSURE, outer, c1y + c1l + MIM_ENCLOSURE)
+    s.stack("metal4", "topmetal2", base_plate_left, 0.0, outer, band_high)
 
     # emitter resistor along the top, ground end at the axis, rep end outboard
     rex = 6.6
-    rey = ce_plate_high + 0.25 + 4.18
+    # clear of the hbt's psd by the extblock space
+    rey = max(sheet_high, qy + span + 3.35) + 0.6 + 4.18
     s.device("rsil", {"w": rew, "l": rel}, rex, rey, rotation=3)
     contact_low, contact_high = rey - 3.98, rey - 0.02
-    height = rey + 0.18 + 0.6
     s.rect("metal1", 0.0, contact_low, rex - 0.07, contact_high)
     rep_left, rep_right = rex + rel + 0.07, rex + rel + 2.2
     s.stack("metal1", "topmetal2", rep_left, contact_low, rep_right, contact_high)
-
-    # return strap from c_e up the axis to the top edge
-    ret_right = rex - 1.1
-    s.rect("metal5", 0.0, ce_plate_high - 0.1, ret_right, height)
 
     halves(layout, top, half)
     s = Sheet(layout, top)
     s.device("ptap1", {"w": 1.0, "l": 1.0}, -0.5, (contact_low + contact_high) / 2 - 0.5)
     s.pin("metal1", "gnd", -1.0, contact_low, 1.0, contact_high)
-    s.pin("metal5", "ret", -ret_right, height - 1.0, ret_right, height)
+    ret_right = cex + TOP_PLATE_INSET_X
     for sign, side in ((-1, "p"), (1, "n")):
         def pin(metal, net, x1, y1, x2, y2):
             s.pin(metal, net, sign * x1, y1, sign * x2, y2)
-        pin("topmetal2", "base" + side, band_left, 0.0, band_left + 3.0, 2.0)
-        pin("topmetal2", "col" + side, col_thick_left, 0.0, strip_right, 2.0)
-        pin("metal5", "emit" + side, emit_left, 0.0, emit_right, 1.0)
+        pin("topmetal2", "base" + side, base_plate_left, 0.0, outer, band_high)
+        pin("topmetal1", "col" + side, col_top_left, 0.0, col_thick_right, band_high)
+        pin("metal5", "emit" + side, strip_left, 0.0, strip_right, 1.0)
+        pin("topmetal1", "ret" + side, col_top_left, cey + TOP_PLATE_INSET_Y, ret_right,
+            cey + cel - TOP_PLATE_INSET_Y)
         pin("topmetal2", "re" + side, rep_left, contact_low, rep_right, contact_high)
 
     # tank current paths of the p half, vias not counted
     drawn = Drawn(top)
     band_mid = band_high / 2
-    c1_mid = c1x + c1w / 2
-    ce_mid = cex + cew / 2
-    feed_mid = (band_left + feed_right) / 2
-    port_mid = band_left + 1.5
-    col_mid = (col_low + col_high) / 2
-    col_drop = (col_thick_left + strip_right) / 2
-    emit_drop = (emit_left + emit_right) / 2
+    base_mid = (base_plate_left + outer) / 2
+    col_mid = (col_left + col_bar_right) / 2
+    col_drop = (col_top_left + col_thick_right) / 2
+    c1_mid = c1y + c1l / 2
+    via_row_mid = (emit_top_left + via_row_right) / 2
+    ret_mid = (col_top_left + ret_right) / 2
     paths = {
-        # the band's thick metal stops at c1, so the whole run is counted on metal5
-        "base_to_hbt": [
-            Piece("metal5", port_mid, band_mid, qx + span, band_mid, band_high, tapped=True),
-        ],
-        # base band up into c1's top plate, bottom plate back to the emitter strip
-        "c1_loop": [
-            Piece("topmetal1", c1_mid, band_high, c1_mid, c1y + c1l, c1w - 0.18, tapped=True),
-            Piece("metal5", c1_mid, c1y + c1l, c1_mid, qy, c1w + 2 * MIM_ENCLOSURE, tapped=True),
-        ],
-        # emitter up through c1's bottom plate to the feed, c_e's plates, on to the axis
-        "emitter_to_ce_strap": [
-            Piece("metal5", c1_mid, qy, c1_mid, (feed_low + feed_high) / 2, c1w + 2 * MIM_ENCLOSURE),
-            Piece("topmetal1", feed_mid, feed_low, feed_mid, cey, feed_right - band_left),
-            Piece("topmetal1", ce_mid, cey, ce_mid, cey + cel, cew - 0.4, tapped=True),
-            Piece("metal5", cex + cew, cey + cel / 2, 0.0, cey + cel / 2, cel + 2 * MIM_ENCLOSURE,
-                  tapped=True),
-        ],
-        # fingers under c1 out to the stack, topmetal2 down to the port
-        "collector_to_port": [
-            Piece("metal3", qx, col_mid, col_left, col_mid, col_high - col_low, tapped=True),
-            Piece("topmetal2", col_drop, (col_m5_low + col_high) / 2, col_drop, 1.0,
-                  strip_right - col_thick_left),
-        ],
-        # c1's plate along the strip to its far end, down to the port
-        "emitter_to_port": [
-            Piece("metal5", c1_plate_right, qy, emit_drop, qy, strip_high - strip_low),
-            Piece("metal5", emit_drop, qy, emit_drop, 0.5, emit_right - emit_left),
-        ],
-        # in common mode c_e is crossed, fed at its lower edge and drained at its upper edge
-        "ce_plate_common": [
-            Piece("mim", ce_mid, cey, ce_mid, cey + cel, cew),
-        ],
-        # both sides in common mode, the strap from c_e's plates up to the port
-        "ce_return": [
-            Piece("metal5", 0.0, ce_plate_high, 0.0, height - 0.5, 2 * ret_right),
-        ],
+        # topmetal2 port up the band, the plate up the hbt's base bar
+        "base_to_hbt": ([
+            Piece("topmetal2", base_mid, band_mid, base_mid, band_high, outer - base_plate_left),
+            Piece("metal3", base_mid, band_high, base_mid, bar_low, outer - base_plate_left),
+            Piece("metal4", base_mid, bar_low, base_mid, bar_high, outer - base_plate_left, tapped=True),
+        ], "core_base"),
+        # collector plate down the hbt to the band, topmetal1 to the port
+        "collector_to_port": ([
+            Piece("metal4", col_mid, bar_high, col_mid, bar_low, col_bar_right - col_left, tapped=True),
+            Piece("metal3", col_mid, bar_low, col_mid, band_high, col_bar_right - col_left),
+            Piece("topmetal1", col_drop, band_high, col_drop, band_mid, col_thick_right - col_top_left),
+        ], "core_col"),
+        # emitter sheet down the strip to its tab at the bottom edge
+        "emitter_to_port": ([
+            Piece("metal5", strip_left + cew / 2, sheet_high, strip_left + cew / 2, sheet_low,
+                  via_row_right - strip_left, tapped=True),
+            Piece("metal5", qx, sheet_low, qx, band_mid, strip_right - strip_left),
+        ], "core_emit"),
+        # base plate out under c1's bottom plate, c1's top plate and the emitter sheet back
+        "c1_loop": ([
+            Piece("metal3", base_plate_left, c1_mid, c1x, c1_mid, c1l),
+            Piece("metal4", c1x, c1_mid, c1_right, c1_mid, c1l + 2 * MIM_ENCLOSURE, tapped=True),
+            Piece("topmetal1", c1_right, c1_mid, via_row_mid, c1_mid, c1l - 2 * TOP_PLATE_INSET_Y),
+            Piece("metal5", via_row_mid, c1_mid, qx, c1_mid, c1l),
+        ], None),
+        # emitter sheet out under c_e, its top plate back to the return port
+        "ce": ([
+            Piece("metal5", qx, strip_mid, cex + cew, strip_mid, cel + 2 * MIM_ENCLOSURE, tapped=True),
+            Piece("topmetal1", ce_top_right, strip_mid, ret_mid, strip_mid, cel - 2 * TOP_PLATE_INSET_Y),
+        ], "ce"),
     }
-    values = {name: drawn.path(name, pieces if name == "ce_return" else mirrored(pieces))
-              for name, pieces in paths.items()}
-    for strap, name in (("core_base", "base_to_hbt"), ("core_col", "collector_to_port"),
-                        ("core_emit", "emitter_to_port")):
-        drawn.strap(strap, *values[name])
-    # ret carries only common mode, so the two plates' crossings, in parallel, are lumped there too
-    plate_ph, plate_ohm = values["ce_plate_common"]
-    strap_ph, strap_ohm = values["ce_return"]
-    drawn.strap("ce_return", strap_ph + plate_ph / 2, strap_ohm + plate_ohm / 2)
+    for name, (pieces, strap) in paths.items():
+        inductance, resistance = drawn.path(name, mirrored(pieces), strap)
+        if strap:
+            drawn.strap(strap, inductance, resistance)
     return drawn
