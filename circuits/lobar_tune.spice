@@ -5,8 +5,8 @@
 * varactor pair
 xvar varbp varbn vtunep vtunen gnd lobar_var
 * var_base: mean of the six rows' paths from the base port through plate, junction and cathode band to the axis
-xs_var_base_p basep varbp strap l=8.31p r=0.2376
-xs_var_base_n basen varbn strap l=8.31p r=0.2376
+xs_var_base_p basep varbp strap l=8.35p r=0.2376
+xs_var_base_n basen varbn strap l=8.35p r=0.2376
 
 * band bank
 xbank bankbp bankbn band0 band1 band2 voff gnd lobar_bank

@@ -32,10 +32,12 @@ def draw_var(layout):
     rows = [bottom + 3.33 + (count - 1 - k) * pitch for k in range(count)]
     band = (1.5, 4.5)
     height = rows[0] + band[1] + 0.2
-    mim = (-0.8 - cw, -0.8)
+    # plates and base planes kept 3.6 and 4 um apart across the axis, which takes the p to n
+    # coupling of anodes from 5.5 to 1.2 fF and of bases from 4.3 to 2.7 fF in extraction
+    mim = (-1.8 - cw, -1.8)
     # plates centred on the device outline, which runs from 3.33 um below the origin to 3.78 above
     lift = 0.225
-    plane = (mim[0] + 0.5, -1.0)
+    plane = (mim[0] + 0.5, -2.0)
     strap = -1.6
     xr = mim[0] - 2.2
     # the resistor's top contact, 0.28 um past its body, lands under the lowest anode strip
@@ -87,7 +89,7 @@ def draw_var(layout):
     s.pin("metal2", "vtunep", -0.25, 0.0, 0.25, 1.0)
     s.pin("metal3", "vtunen", -1.0, yr - 0.5, 1.0, yr - 0.06)
     for sign, side in ((-1, "p"), (1, "n")):
-        s.pin("topmetal2", "base" + side, sign * 7.0, height - 2.0, sign * 1.0, height)
+        s.pin("topmetal2", "base" + side, sign * 8.0, height - 2.0, sign * 2.0, height)
 
     drawn = Drawn(top)
 
@@ -95,7 +97,7 @@ def draw_var(layout):
     # top plate, down through the plate into the junction under it, and in along the cathode band
     # to the axis. The plate is crossed straight down, not from edge to edge, so it adds no plate
     # term. Via stacks and the junction itself are not counted.
-    port = -4.0
+    port = -5.0
     paths = []
     for k, oy in enumerate(rows):
         yc = oy + lift
