@@ -4,9 +4,9 @@
 
 * varactor pair
 xvar varbp varbn vtunep vtunen gnd lobar_var
-* var_base: mean of the six rows' paths from the base port through plate, junction and cathode band to the axis
-xs_var_base_p basep varbp strap l=8.35p r=0.2376
-xs_var_base_n basen varbn strap l=8.35p r=0.2376
+* var_base: mean of the six columns' paths from the base port through plate, junction and cathode sheet to the axis
+xs_var_base_p basep varbp strap l=2.08p r=0.0460
+xs_var_base_n basen varbn strap l=2.08p r=0.0460
 
 * band bank
 xbank bankbp bankbn band0 band1 band2 voff gnd lobar_bank
