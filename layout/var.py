@@ -23,6 +23,7 @@ def draw_var(layout):
     cw, cl = VAR["couple"]["w"], VAR["couple"]["l"]
     bias_l = VAR["bias"]["l"]
     span = 1.85 * (nx - 1)
+    # columns closer than the 7.11 um outline, which the deck accepts, to shorten the sheet
     pitch = 6.2
 
     # turned a quarter, the device's outline runs 3.33 um out of its origin and 3.78 in
@@ -30,6 +31,7 @@ def draw_var(layout):
     py = 23.0
     fingers = (py - span - 0.925, py + 0.925)
     band = (1.5, 4.0)
+    # three anode stacks a column, 0.4 um clear of the sheet, to hold the anode to cathode coupling down
     islands = [py - 0.925 - 7.4 * i for i in range(3)]
     clear = 0.4
     yc = (fingers[0] + fingers[1]) / 2
@@ -47,8 +49,8 @@ def draw_var(layout):
         for y in islands:
             s.stack("metal2", "metal5", px - 0.9, y - 0.5, px + 0.6, y + 0.5)
 
-        # cathode: collector bar widened into a band, up to the sheet
-        # the innermost band runs over the axis, so its vias stop short of it
+        # cathode: collector bar widened into a band, up to the sheet; the innermost band runs
+        # over the axis, so its vias stop short of it
         right = min(px + band[1], -0.3)
         s.rect("metal1", px + 1.02, fingers[0], px + band[1], fingers[1])
         s.rect("metal2", px + band[0], fingers[0], px + band[1], fingers[1])
