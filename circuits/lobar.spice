@@ -19,15 +19,15 @@ xdvtp vtunep gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the varactor catho
 xdvtn vtunen gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the anode bias
 
 * drawn core paths, lumped at its ports
-xs_core_base_p padp basep strap l=3.72p r=0.0532 ; topmetal2 port at the bottom edge, the plate up the hbt's base bar
-xs_core_base_n padn basen strap l=3.72p r=0.0532 ; as xs_core_base_p
-xs_core_col_p cpadp colp strap l=5.71p r=0.3146 ; collector plate between hbt and axis down to the topmetal1 port
-xs_core_col_n cpadn coln strap l=5.71p r=0.3146 ; as xs_core_col_p
-xs_core_emit_p epadp emitp strap l=4.04p r=0.1809 ; emitter sheet down the strip to its metal5 tab
-xs_core_emit_n epadn emitn strap l=4.04p r=0.1809 ; as xs_core_emit_p
-xs_ce_p retp cer strap l=0.02p r=0.0185 ; emitter sheet out under c_e, its top plate back to the port on the axis side
-xs_ce_n retn cer strap l=0.02p r=0.0185 ; as xs_ce_p
-xs_ce_return cer gnd strap l=0.01p r=0.001
+xs_core_base_p padp basep strap l=3.53p r=0.0532 ; topmetal2 port at the bottom edge, the plate up the hbt's base bar
+xs_core_base_n padn basen strap l=3.53p r=0.0532 ; as xs_core_base_p
+xs_core_col_p cpadp colp strap l=5.69p r=0.3146 ; collector plate between hbt and axis down to the topmetal1 port
+xs_core_col_n cpadn coln strap l=5.69p r=0.3146 ; as xs_core_col_p
+xs_core_emit_p epadp emitp strap l=4.08p r=0.1809 ; emitter sheet down the strip to its metal5 tab
+xs_core_emit_n epadn emitn strap l=4.08p r=0.1809 ; as xs_core_emit_p
+xs_ce_p retp cer strap l=0.99p r=0.0185 ; emitter sheet out under c_e, its top plate back to the port on the axis side
+xs_ce_n retn cer strap l=0.99p r=0.0185 ; as xs_ce_p
+xs_ce_return cer gnd strap l=5.04p r=0.0630 ; common mode of both returns, gathered on the return plates and up to the ground at the top edge
 
 * emitter chokes
 xleep epadp rep inductor l=300p ; 145 ohm at 77 ghz keeps r_e off the tank

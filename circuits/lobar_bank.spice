@@ -12,16 +12,16 @@ xunit up un gate lev gnd lobar_bank_unit
 
 xd1 gnd gnd gnd gnd gnd lobar_bank_unit $ dummy row at the top edge, under the ports
 
-xs_bank_bus_1_p basep tap1p strap l=0.93p r=0.0185 $ bus from the port over the dummy row to the first tap
-xs_bank_bus_1_n basen tap1n strap l=0.93p r=0.0185 $ as xs_bank_bus_1_p
+xs_bank_bus_1_p basep tap1p strap l=0.92p r=0.0185 $ bus from the port over the dummy row to the first tap
+xs_bank_bus_1_n basen tap1n strap l=0.92p r=0.0185 $ as xs_bank_bus_1_p
 xb2c1 tap1p tap1n band2 lev2 gnd lobar_bank_slot
 
-xs_bank_bus_2_p tap1p tap2p strap l=0.80p r=0.0110 $ bus segment, one row pitch
-xs_bank_bus_2_n tap1n tap2n strap l=0.80p r=0.0110 $ as xs_bank_bus_2_p
+xs_bank_bus_2_p tap1p tap2p strap l=0.79p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_2_n tap1n tap2n strap l=0.79p r=0.0110 $ as xs_bank_bus_2_p
 xb2c2 tap2p tap2n band2 lev2 gnd lobar_bank_slot
 
-xs_bank_bus_3_p tap2p tap3p strap l=0.84p r=0.0110 $ bus segment, one row pitch
-xs_bank_bus_3_n tap2n tap3n strap l=0.84p r=0.0110 $ as xs_bank_bus_3_p
+xs_bank_bus_3_p tap2p tap3p strap l=0.83p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_3_n tap2n tap3n strap l=0.83p r=0.0110 $ as xs_bank_bus_3_p
 xb2c3 tap3p tap3n band2 lev2 gnd lobar_bank_slot
 
 xs_bank_bus_4_p tap3p tap4p strap l=0.85p r=0.0110 $ bus segment, one row pitch
@@ -36,12 +36,12 @@ xs_bank_bus_6_p tap5p tap6p strap l=0.86p r=0.0110 $ bus segment, one row pitch
 xs_bank_bus_6_n tap5n tap6n strap l=0.86p r=0.0110 $ as xs_bank_bus_6_p
 xb2c6 tap6p tap6n band2 lev2 gnd lobar_bank_slot
 
-xs_bank_bus_7_p tap6p tap7p strap l=0.87p r=0.0110 $ bus segment, one row pitch
-xs_bank_bus_7_n tap6n tap7n strap l=0.87p r=0.0110 $ as xs_bank_bus_7_p
+xs_bank_bus_7_p tap6p tap7p strap l=0.86p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_7_n tap6n tap7n strap l=0.86p r=0.0110 $ as xs_bank_bus_7_p
 xb2c7 tap7p tap7n band2 lev2 gnd lobar_bank_slot
 
-xs_bank_bus_8_p tap7p tap8p strap l=0.87p r=0.0110 $ bus segment, one row pitch
-xs_bank_bus_8_n tap7n tap8n strap l=0.87p r=0.0110 $ as xs_bank_bus_8_p
+xs_bank_bus_8_p tap7p tap8p strap l=0.86p r=0.0110 $ bus segment, one row pitch
+xs_bank_bus_8_n tap7n tap8n strap l=0.86p r=0.0110 $ as xs_bank_bus_8_p
 xb2c8 tap8p tap8n band2 lev2 gnd lobar_bank_slot
 
 xs_bank_bus_9_p tap8p tap9p strap l=0.87p r=0.0110 $ bus segment, one row pitch

@@ -7,10 +7,12 @@
 * varactor pair
 xvar varbp varbn vtunep vtunen gnd lobar_var
 * var_base: mean of the six columns' paths from the base port through plate, junction and cathode sheet to the axis
-xs_var_base_p basep varbp strap l=2.08p r=0.0460
-xs_var_base_n basen varbn strap l=2.08p r=0.0460
+xs_var_base_p basep varbp strap l=2.63p r=0.0460 ; mean of the paths from the base port through each junction column to the axis
+xs_var_base_n basen varbn strap l=2.63p r=0.0460 ; as xs_var_base_p
 
-* band bank, its base buses carried inside lobar_bank
-xbank basep basen band0 band1 band2 voff gnd lobar_bank
+* band bank, under the varactor cell; its buses run up over that cell to the core's base ports
+xs_bank_join_p basep bankbp strap l=6.55p r=0.0919 ; topmetal2 bus over the varactor cell, half the loop with the opposed n bus
+xs_bank_join_n basen bankbn strap l=6.55p r=0.0919 ; as xs_bank_join_p
+xbank bankbp bankbn band0 band1 band2 voff gnd lobar_bank
 
 .ends lobar_tune
