@@ -6,9 +6,9 @@
 
 * varactor pair
 xvar varbp varbn vtunep vtunen gnd lobar_var
-* var_base: mean of the six columns' paths from the base port through plate, junction and cathode sheet to the axis
-xs_var_base_p basep varbp strap l=2.08p r=0.0460
-xs_var_base_n basen varbn strap l=2.08p r=0.0460
+* var_base: mean of the six columns' paths from the base port through plate, junction, collector band and end bar to the axis
+xs_var_base_p basep varbp strap l=6.77p r=0.6034
+xs_var_base_n basen varbn strap l=6.77p r=0.6034
 
 * band bank, its base buses carried inside lobar_bank
 xbank basep basen band0 band1 band2 voff gnd lobar_bank
