@@ -6,9 +6,8 @@
 
 * varactor pair
 xvar varbp varbn vtunep vtunen gnd lobar_var
-* var_base: mean of the six columns' paths from the base port through plate, junction and cathode sheet to the axis
-xs_var_base_p basep varbp strap l=2.63p r=0.0460 ; mean of the paths from the base port through each junction column to the axis
-xs_var_base_n basen varbn strap l=2.63p r=0.0460 ; as xs_var_base_p
+xs_var_base_p basep varbp strap l=6.77p r=0.6034 ; mean of the paths from the base port through each junction column, its collector band and end bar to the axis
+xs_var_base_n basen varbn strap l=6.77p r=0.6034 ; as xs_var_base_p
 
 * band bank, under the varactor cell; its buses run up over that cell to the core's base ports
 xs_bank_join_p basep bankbp strap l=6.55p r=0.0919 ; topmetal2 bus over the varactor cell, half the loop with the opposed n bus
