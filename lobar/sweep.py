@@ -53,7 +53,7 @@ def main():
     check_vtune, check_common = tuning_points(vcc)[CHECK_STEP]
     check_job = (CHECK_BAND, CHECK_STEP, check_vtune, check_common, env, CHECK_STEP_S)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        check, *results = list(pool.map(run_point, [check_job] + jobs))
+        (_, _, check), *results = list(pool.map(run_point, [check_job] + jobs))
 
     bands, complete, swings = {}, [], {}
     # a junction that stays reverse biased counts as 0 V forward
