@@ -23,12 +23,23 @@ Blocks
      - Contents
    * - lobar_core
      - circuits/lobar_core.spice
-     - npn13G2 Nx=10 per side, C1 124 fF (9 um square), C_E 254 fF (13 um square), R_E 76 ohm
-       (rsil 4 um x 40 um); drawn
+     - npn13G2 Nx=10 per side, C1 124 fF (4.5 um x 17.95 um), C_E 254 fF (8 um x 21.1 um) to its own
+       return port, R_E 76 ohm (rsil 4 um x 40 um); drawn
+   * - lobar_var
+     - circuits/lobar_var.spice
+     - 6 npn13G2 Nx=10 B-C varactors per side behind a 1.36 pF coupling capacitor (37 um x 24.5 um),
+       2.5 kohm anode bias; drawn
+   * - lobar_bank_unit, lobar_bank_level
+     - circuits/lobar_bank_unit.spice, circuits/lobar_bank_level.spice
+     - one bank unit (5.2 fF cap_cmim on each side of a 2.3 um sg13_lv_nmos, rhigh pulls), and the three
+       off-level resistors and switches; drawn
+   * - lobar_bank
+     - circuits/lobar_bank.spice
+     - schematic: 14 units per side in binary groups and two dummy rows on a ladder of base-bus straps,
+       the level cell and the buses' wire loads
    * - lobar_tune
      - circuits/lobar_tune.spice
-     - 6 npn13G2 Nx=10 B-C varactors per side behind a 1.36 pF coupling capacitor, 2.5 kohm anode
-       bias; 14 equal bank units per side (5.2 fF cap_cmim on each side of a 2.3 um sg13_lv_nmos)
+     - schematic: lobar_var and lobar_bank joined to the base nodes through their straps
    * - lobar_bias
      - circuits/lobar_bias.spice
      - HBT reference from IREF with a level-shifted PMOS shunt follower on VBB, start-up followers,
@@ -40,9 +51,12 @@ Blocks
        coupling, 2 kohm gate bias resistors, 216 fF on VCAS
    * - lobar
      - circuits/lobar.spice
-     - L_B 13.2 pH, L_EE 300 pH, L_C 13 pH, gate 35 pH, source 20 pH and load 250 pH inductors, the
-       20 ohm in-phase damping resistor, decoupling, and wire loads for the undrawn reach between the
-       drawn cells, the inductors and the pins
+     - L_B 10.15 pH, L_EE 300 pH, L_C 13 pH, gate 35 pH, source 20 pH and load 250 pH inductors, the
+       20 ohm in-phase damping resistor, decoupling, the straps of the core's port paths and of the C_E
+       return, and wire loads for the undrawn reach between the drawn cells, the inductors and the pins
+   * - strap
+     - circuits/inductor.spice
+     - series L and R of a drawn path, from the layout script's estimate
    * - inductor
      - circuits/inductor.spice
      - lumped inductor with a series resistor for Q = 10 at 77 GHz
@@ -249,25 +263,83 @@ the cascode below the VCE limit.
 Layout
 ------
 
-lobar_core (92 um x 45 um) and lobar_tune (120 um x 102 um) are drawn by layout/lobar_layout.py with the
-kit's PCells (``make layout`` writes build/gds). Each half mirrors the other about the differential
-axis. The varactors and the bank units are equal cells with dummies at the ends of each column, and
-the dummies appear in the schematic with every terminal on ground. The inductor ports are on TopMetal2
-at the cell edges. Each cell has a configuration of kind analog (signoff/lobar_core.toml,
-signoff/lobar_tune.toml) that runs the kit's DRC and LVS and one row on the cell alone. In
-signoff/lobar.toml both cells are simulated from their capacitance-only extraction.
+The leaf cells lobar_core, lobar_var, lobar_bank_unit and lobar_bank_level are drawn by
+layout/lobar_layout.py (with layout/core.py, layout/var.py and layout/bank.py) from the kit's PCells
+(``make layout`` writes build/gds). Each cell mirrors about the differential axis, and each has its
+kit DRC and LVS in a configuration of kind analog (signoff/lobar_core.toml, signoff/lobar_tune.toml).
+The varactor cell sits under the core's base ports, and the bank's sixteen rows under the varactor
+cell, with their TopMetal2 buses running up over it to the core. L_B lands on the core's base ports,
+L_C on its collector ports and L_EE on its emitter ports, all at the bottom edge.
 
 .. image:: layout.png
 
-Most of the fixed capacitance on each varactor anode after extraction belongs to the npn13G2 cells and
-the coupling capacitor's bottom plate, and it dilutes the varactor's change (Design notes). The stacked
-cells are 120 um wide and 147 um tall, above the plan's 120 um, because R_E is drawn upright.
+Near 77 GHz the wiring is part of the tank, and the extraction that signoff simulates is capacitance
+only. The layout script therefore prints every tank current path from the coordinates that it draws:
+its length, narrowest width and layers, and its inductance and resistance by Grover's formulas for
+straight bars (F. W. Grover, Inductance Calculations, the chapter on straight conductors), with the
+mutuals of parallel runs taken at the geometric mean distance of their sections. A MIM plate crossed by
+the current counts 0.353 pH per micrometre of its length and 0.486 pH times its length over its width,
+the series inductance of the kit's RF model of the same capacitor. Via stacks are not counted. Every
+path of 0.5 pH or more is carried as a ``strap`` (series L and R) at a cell port, and the ``paths`` bench
+redraws the cells, prints the largest path inside a leaf cell and counts the paths that no strap
+carries or whose strap differs from the estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Path, one side
+     - L (pH)
+     - R (ohm)
+   * - xs_core_base
+     - core base port to the HBT's base bar
+     - 3.53
+     - 0.053
+   * - xs_core_col
+     - HBT collector to the L_C port
+     - 5.69
+     - 0.315
+   * - xs_core_emit
+     - HBT emitter to the L_EE port
+     - 4.08
+     - 0.181
+   * - xs_ce
+     - emitter through C_E to its return port
+     - 0.99
+     - 0.019
+   * - xs_ce_return
+     - both C_E returns to ground, common mode
+     - 5.04
+     - 0.063
+   * - xs_var_base
+     - base port through each varactor column to the axis, mean of six
+     - 6.77
+     - 0.603
+   * - xs_bank_join
+     - bank buses over the varactor cell to the core
+     - 6.55
+     - 0.092
+   * - xs_bank_bus_1 to 14
+     - bank bus, one row each
+     - 0.79 to 0.92
+     - 0.011 to 0.019
+   * - xs_bank_unit
+     - a bank unit's pad through its plate to the switch
+     - 1.18
+     - 0.468
+
+C1's loop inside the core (2.19 pH) joins the HBT's base and emitter, so no port can carry it, and it
+is left out (about 0.4% of frequency by the tank's sensitivity). The largest path inside a leaf cell
+is 11.45 pH, to the outermost varactor column, against the 1.5 pH that the plan asks for (Design notes,
+"Wiring inductance of the drawn tank").
 
 Verification
 ------------
 
-Every bench is listed in signoff/lobar.toml and runs at tt, slow_cold and fast_hot, with lobar_core
-and lobar_tune from their extracted netlists. The whole-circuit benches are:
+Every bench is listed in signoff/lobar.toml and runs at tt, slow_cold and fast_hot, with
+and the drawn leaf cells from their extracted netlists with the straps of their paths. Every
+transient frequency is corrected for the trapezoidal step (Design notes, "Frequency read with the
+transient step's error"). The whole-circuit benches are:
 
 .. list-table::
    :header-rows: 1
@@ -277,15 +349,16 @@ and lobar_tune from their extracted netlists. The whole-circuit benches are:
      - What it runs
    * - startup
      - deck and post script
-     - the whole circuit from EN for 10 ns (the last 2 ns measured) at band code 4 and Vtune = VCC/2, and at codes 0 and 7 with
+     - the whole circuit from EN for 12 ns (the last 2 ns measured) at band code 4 and Vtune = VCC/2, and at codes 0 and 7 with
        Vtune = 0 V for the project rows; a run that stops short is repeated with gear integration,
        and an output still growing when the window opens is printed with the time that its start-up
        is known to exceed
    * - sweep
      - command
      - every band at 7 tuning points from 0 V to VCC, each from its own EN-high operating point and
-       a 20 fC differential kick for 1.0 ns, the last 0.3 ns measured; prints the base and collector swing, V_E, the peak VCE and
-       the peak forward B-C voltage at every point
+       a 20 fC differential kick for 1.0 ns, the last 0.3 ns measured; prints the base and collector swing, V_E, the peak VCE,
+       the peak forward B-C voltage and the emitters' 2f0 common mode at every point, and band 4 at
+       mid-tune again at a 0.125 ps step against its step-corrected frequency
    * - midtune
      - command
      - band and Vtune for 76.5 GHz at the corner's VCC, then the same pin voltages at 1.71, 1.755,
@@ -308,9 +381,10 @@ and lobar_tune from their extracted netlists. The whole-circuit benches are:
        spur (datasheet, "Model")
 
 The block benches (ft, tune_cv, bank, buffer, bias) drive one block through real source impedances.
-The bank bench takes the varactors alone from an instance whose bank units are shrunk through
-lobar_tune's subcircuit parameter, which the extracted netlist does not carry, so it runs only with
-``signoff sim ... --schematic`` (signoff/pending).
+The bank bench drives lobar_bank, the extracted unit and level cells on their bus straps, at codes 0,
+1, 2, 4 and 7, with code 0 as the off reference; it probes the switch nodes of the units nearest and
+farthest from the ports by the names that the unit cell's labels keep through extraction. The
+``paths`` bench is described under Layout.
 
 Frequency comes from interpolated zero crossings of v(OUTP) - v(OUTN) and power from the fundamental
 of that difference into 100 ohm (lobar/measure.py). A sweep point counts as oscillating when its

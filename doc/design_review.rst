@@ -5,7 +5,9 @@ The plan was reviewed twice before design work, each time by reviewers who were 
 requirements and the plan. The first review found R1 to R10 and the plan was changed for them. The
 second review found S1 to S5 against the changed plan. The revision after the first build was
 reviewed in the same way and gave T1 to T5, and the first build's own runs gave the repairs B1 to B12
-in the second table. Every case is kept below with the test or run that covers it. Benches are run with ``signoff sim signoff/lobar.toml BENCH --corner CORNER`` and the
+in the second table. The drawn build was reviewed with Grover estimates of its wiring lumped into
+copies of its extracted netlist, which gave U1 to U5 and the lesser points L1 to L7, and the plan's
+answer was checked again (V1 to V5); the third table holds those that the redrawn tank answers. Every case is kept below with the test or run that covers it. Benches are run with ``signoff sim signoff/lobar.toml BENCH --corner CORNER`` and the
 whole set with ``make signoff``.
 
 .. list-table::
@@ -213,3 +215,88 @@ Repairs from the first build's runs
      - A loop-gain bench breaks each loop in its own copy of the netlist (double injection) at
        codes 0 and 7.
      - ``loopgain`` at three corners (``loop_vbb``, ``loop_vcas``, ``loop_voff``)
+
+Review of the drawn build
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - U1
+     - The p and n varactor cathodes met only through about 190 pH of VTUNEP wiring round the tuning
+       cell, so band 4 ran at 86.7 GHz with no tuning left; the farthest bank unit hung on about 43 pH.
+     - blocks every extracted row
+     - The varactors sit back to back on the axis, their cathodes joined there by two end bars, with
+       VTUNEP on a thin line; the bank is a unit cell on a ladder of bus straps; every path is
+       estimated by the layout script and carried as a strap at a cell port. The largest path inside a
+       leaf cell is 11.45 pH (a varactor column) against the plan's 1.5 pH, in signoff/pending with the
+       attempts (Design notes, "Wiring inductance of the drawn tank").
+     - ``paths`` bench (rows path_inductance, paths_carried); every whole-circuit bench with the straps
+   * - U2
+     - The C_E plates returned to ground through a 35 pH Metal1 bar, which stopped the oscillation.
+     - blocks oscillation
+     - C_E sits over its own HBT, fed from the axis side, with one return port per side; the returns
+       join on the axis and rise to ground on TopMetal1 (5.04 pH, common mode only).
+     - ``paths`` bench; ``sweep`` (emitter 2f0 common mode); ``startup``
+   * - U5
+     - The 0.5 ps trapezoidal step read frequencies 0.48% low.
+     - risks coverage and the model row
+     - Every transient frequency is corrected by tan(pi f h) / (pi h); a gear fallback runs at
+       0.125 ps and is taken as read.
+     - ``sweep`` prints ``step_error_pct`` against a 0.125 ps run at every corner; ``model`` refits its
+       correction on the corrected points
+   * - V3
+     - C_E/2 between the emitters would force the 2f0 common-mode current through C1, L_B and C_BC.
+     - risks vce_peak, bc_forward
+     - C_E returns to ground on a shared strap, not between the emitters.
+     - ``sweep`` prints the emitter 2f0 common mode at every point (``emitter_2f0_mv``)
+   * - V4
+     - A 1.5 pH path left out of the simulation shifts the core or varactor capacitance by about 4%.
+     - risks coverage and the model row
+     - Every path of 0.5 pH or more is a strap at a cell port; C1's loop (2.19 pH, about 0.4% of
+       frequency) joins two inner nodes of the core and is the one left out.
+     - ``paths`` bench (row paths_carried, in signoff/pending)
+   * - L1
+     - The peak VCE rows saw settled points only; the core reaches 1.78 V near 1 mA during enable.
+     - minor (reliability)
+     - The startup bench prints the peak VCE of the core and buffer from the moment the core carries
+       a tenth of its current; 1.75 V at tt, in signoff/pending.
+     - ``startup`` (row vce_enable)
+   * - L2
+     - The 8 to 10 ns start-up window was still drifting.
+     - minor
+     - The run lasts 12 ns and is measured from 10 ns; the amplitude change across the window is
+       printed.
+     - ``startup`` (row startup_settled)
+   * - L3
+     - The second harmonic at each output pin had no figure on the datasheet.
+     - minor
+     - The startup bench prints it at OUTP and OUTN, and the datasheet holds both.
+     - ``startup``; ``make datasheet``
+   * - L4
+     - The buffer cascode's B-C junction is about 0.33 V forward at slow_cold.
+     - minor
+     - Not answered in this step; listed in signoff/pending for the step that revises the bias.
+     - listed in signoff/pending
+   * - L5
+     - The bank bench could not run on the extracted tuning cell.
+     - blocks the bank rows
+     - The bank bench drives the schematic lobar_bank of extracted unit and level cells, with no
+       schematic parameter.
+     - ``bank`` at three corners
+   * - L6
+     - The crossing start-up record came from an older 9 ns deck.
+     - minor
+     - ``make crossings`` was rerun with the present decks.
+     - runs/crossings/startup.txt
+   * - L7
+     - Records under runs/ carried the machine's absolute paths.
+     - minor
+     - The make targets write project-relative paths.
+     - runs/

@@ -506,3 +506,108 @@ the swing everywhere and costs the start-up margin at code 7 at slow_cold, which
 was kept, and the slow_hot start-up and the crossing VCE stay listed in signoff/pending. Holding both
 ends needs the swing, not V_E, to fall at the extremes, which is amplitude control of the core
 current.
+
+Wiring inductance of the drawn tank
+-----------------------------------
+
+The drawn build signed off with a tank that was not the simulated one. Capacitance-only extraction
+shows no inductance, and near 77 GHz L_B was 13.2 pH, so every picohenry in a tank current path counts.
+Estimated on the old drawing with Grover's formulas for straight bars (F. W. Grover, Inductance
+Calculations, the chapter on straight conductors), the p and n varactor cathodes met only through the
+VTUNEP wiring round the tuning cell, about 190 pH and 13 ohm in each side's differential path, the
+farthest bank unit hung on about 43 pH, and the two C_E plates returned to ground through a 1 um by
+52 um Metal1 bar, about 35 pH and 2.8 ohm per side. Lumped into copies of the extracted netlist, the
+varactor loop moved band 4 to 86.7 GHz with no tuning left, 30 pH on the bank moved it by -1.24 GHz, and
+the C_E return stopped the oscillation.
+
+The tank was redrawn as leaf cells whose differential currents close locally: lobar_core, lobar_var,
+and the bank as a unit cell and a level cell under a schematic lobar_bank. The layout script prints
+every tank current path with its Grover estimate, mutuals of parallel runs included, and the netlist
+carries each estimate as a lumped strap at a cell port (``paths`` bench, rows path_inductance and
+paths_carried). The mutual of two bars is taken at the geometric mean distance of their sections,
+because at the distance of their middles two wide plates stacked a few micrometres apart couple more
+strongly than either bar's own self-inductance, which gave the first C_E estimate as 0.02 pH.
+
+Every cell was drawn more than once, and the largest path inside a leaf cell is still over the plan's
+1.5 pH. The figures are those that the layout script printed for each drawing with the mean-distance
+mutual, except where stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and drawing
+     - Largest path inside the cell
+     - Result
+   * - lobar_core, C1 on the HBT at the axis, C_E above it, both C_E bottom plates joined on the axis
+     - 9.4 pH (emitter to L_EE); emitter to the C_E strap 8.6 pH, which joins two inner nodes and could
+       not be carried (centre-distance mutual)
+     - with 8.6 pH in series with each C_E, band 4 fell from 81.6 to 76.8 GHz and the output from
+       3.4 to -0.55 dBm, the base swing from 0.32 to 0.15 V (schematic core, what-if)
+   * - lobar_core, HBTs turned along the axis, C_E over its own HBT fed from the axis side, C1 outboard
+       fed from one edge, one C_E return port per side
+     - 5.69 pH (collector to its port); base 3.53 pH, emitter 4.08 pH, C_E with its feeds 0.99 pH;
+       C1's loop 2.19 pH between two inner nodes
+     - kept; C_E is now a series branch carried whole at its return port
+   * - lobar_var, one row per junction under its own coupling plate
+     - 10.7 pH
+     - with the straps band 4 fell to 73.0 GHz at -2.4 dBm and band 7 took 9.7 ns to start
+   * - lobar_var, six columns per side under one coupling plate, cathodes on a Metal3 sheet stacked under
+       the base feed
+     - 4.80 pH (mean 2.63 pH)
+     - the sheet put 65 fF from each anode to VTUNEP, and the varactor change fell to 6.26% at tt
+   * - lobar_var, the same columns with the cathodes on Metal1 bands and two end bars
+     - 11.45 pH (mean 6.77 pH)
+     - kept; 26 fF from each anode to VTUNEP, varactor change 9.79% at tt and 8.49% at slow_cold
+   * - bank as one cell, sixteen rows on one pair of buses
+     - 32.4 pH to the farthest unit (13.2 pH half the differential loop)
+     - one strap could not give each unit its own share of the bus
+   * - bank as a unit cell on a ladder of bus straps
+     - 1.18 pH in the unit cell; 0.79 to 0.92 pH per bus segment, 12.1 pH to the farthest unit
+     - kept
+
+Six npn13G2 Nx=10 junctions per side cover about 37 um of row, and the C_E return and C1 of an Nx=10
+HBT span its 18.5 um emitter. A short path there needs its feed and return stacked close together, and
+that stacking puts tens of femtofarads on the varactor anodes, which dilutes the varactor's change. The
+varactor row at slow_cold came first, so the longer cathode path was kept. The rows path_inductance and
+paths_carried stay in signoff/pending with these attempts. C1's loop is the one path that no strap
+carries. By the tank's sensitivity (the core's 121 fF behind C1 in series with C_E, in a tank of about
+390 fF), 2.19 pH in series with C1 lowers the frequency by about 0.4%.
+
+With the straps in the netlist the tank bench's resonance at band code 4 and tt fell from 81.4 GHz with
+every cell from its schematic to 70.2 GHz with every cell from its extraction (78.4 with the core alone
+extracted, 73.8 with the varactor cell alone, 79.8 with the bank alone), and the start-up ratio at code
+7 from 1.48 to 1.28. L_B came down from 13.2 to 10.15 pH to bring band 4 back near 76.5 GHz; that raised
+the ratio at code 7 to 1.39, because the core's negative conductance grows with frequency faster than
+the inductor loss does.
+
+Frequency read with the transient step's error
+----------------------------------------------
+
+The 0.5 ps trapezoidal step read every transistor frequency about 0.48% low, and the bands, the
+coverage margins and the model inherited the error. Every transient bench now corrects its frequency
+by f = tan(pi f_sim h) / (pi h) with its own step, and the sweep repeats band 4 at Vtune = VCC/2 at a
+0.125 ps step at every corner and prints the difference (``step_error_pct``). A run that falls back to
+gear, whose error the relation does not describe, runs at 0.125 ps and is printed as read. On the
+schematic the relation left 0.006% at tt; on the drawn cells it over-corrects by 0.07% at tt (76.351
+against 76.299 GHz in a sweep at tt while L_B was 10.1 pH). The correction is therefore good to about
+0.05 GHz, which the coverage margins carry.
+
+Start-up window still settling
+------------------------------
+
+The startup bench measured its last 2 ns of a 10 ns run. In a 16 ns run at tt the output amplitude
+still fell by 0.8% and the frequency rose by 0.12% over 8 to 10 ns, against 0.1% from 10 to 12 ns,
+while the self-heating and the varactor anodes settled. The run now lasts 12 ns and is measured from
+10 to 12 ns, and the bench prints the amplitude change across that window (row startup_settled).
+
+Peak VCE during enable
+----------------------
+
+The sweep's peak VCE rows start from the EN-high operating point. Over the startup run, counted from the
+moment the core carries a tenth of its current (about 1 mA per side), the core and buffer HBTs reach
+1.75 V at tt, because VCE is still VCC less a small V_E while the current rises through the first
+nanosecond. Before that moment the HBTs are off and their VCE is the supply itself. Row vce_enable
+holds this figure at 1.6 V and stays in signoff/pending. The junction sees that voltage at low current
+with its base held by L_B and the VBB decoupling, which is between the open-base and the open-emitter
+breakdown, but the specification's figure is the peak VCE, so the row stands as missed. A soft start of
+the core's collector supply or a pre-charged emitter would remove it.
