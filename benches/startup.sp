@@ -31,7 +31,7 @@ itank 0 xdut.basep dc 0 trrandom(2 5p 0 12u 0)
 .save v(outp) v(outn) v(vccs) i(vvcc) v(xdut.colp) v(xdut.coln) v(xdut.emitp) v(xdut.emitn) v(xdut.xbuffer.dp) v(xdut.xbuffer.dn) v(xdut.basep) v(xdut.basen) v(xdut.rep)
 
 .control
-tran 0.5p 12n 0 0.5p
+tran 0.5p 14n 0 0.5p
 
 * gear fallback
 * the kit's devices can stall the trapezoidal step at a corner's initial point,
@@ -41,7 +41,7 @@ strcmp noplot $curplot const
 if $noplot ne 0
   if length(time) gt 1
     let tend = time[length(time)-1]
-    if tend ge 11.999e-9
+    if tend ge 13.999e-9
       set complete = 1
     end
   end
@@ -50,7 +50,7 @@ if $complete eq 0
   echo "trapezoidal run stopped short, repeated with gear"
   option method=gear reltol=1e-4
   destroy all
-  tran 0.5p 12n 0 0.5p
+  tran 0.5p 14n 0 0.5p
 end
 set wr_singlescale
 set wr_vecnames

@@ -5,9 +5,10 @@ LOBAR is a differential Colpitts VCO for the LO of a 76 to 77 GHz automotive rad
 IHP SG13G2. It runs from the 1.8 V rail that it shares with the PLL's logic, so its frequency is held
 against supply by a cap_cmim capacitor across each base-emitter junction of the core. A 3-bit static
 band code and differential npn13G2 base-collector varactors tune it, and a MOS-HBT cascode buffer
-drives 100 ohm differential. The core (lobar_core) and the tuning block (lobar_tune) are drawn and
-every whole-circuit figure below comes from their capacitance-only extraction. The bias and the
-buffer are schematics.
+drives 100 ohm differential. The core (lobar_core), the varactors (lobar_var) and the bank's unit and
+level cells are drawn, and every whole-circuit figure below comes from their capacitance-only
+extraction with the estimated inductance and resistance of their wiring as straps at the cell ports.
+The bias and the buffer are schematics.
 
 Block diagram
 -------------
@@ -23,7 +24,7 @@ Block diagram
    +--+-------------------------+      +-----------------+
       |  BASEP, BASEN
    +--+-------------------------+
-   |  lobar_tune                |<-- VTUNEP, VTUNEN
+   |  lobar_var, lobar_bank     |<-- VTUNEP, VTUNEN
    |  B-C varactors, 7-step bank|<-- BAND2..0
    +--+-------------------------+
       |  L_B to VBB
@@ -99,12 +100,14 @@ Results
 -------
 
 Every figure below names the bench that made it and its source. Extracted figures come from the
-whole circuit with the drawn core and tune from their extraction and the bias and buffer as
-schematics. Model figures are estimates of the Python model (lobar/model.py), whose parameters come
+whole circuit with the drawn cells from their extraction and their wiring straps, and the bias and
+buffer as schematics. Model figures are estimates of the Python model (lobar/model.py), whose parameters come
 from block runs at the same corner. Phase noise is Leeson's estimate from the tank's loaded Q and the
 .noise run of the circuit at its operating point, because ngspice has no periodic noise analysis and
-its devices are silent in transient. The transient benches integrate with a 0.5 ps largest step,
-which reads every frequency about 0.5% low (design notes, "Frequency error of the transient step").
+its devices are silent in transient. The transient benches integrate with a 0.5 ps step, which reads
+every frequency about 0.5% low, and correct each frequency by tan(pi f h) / (pi h); the sweep checks
+the corrected figure against a 0.125 ps run at every corner (design notes, "Frequency read with the
+transient step's error").
 The specification's limits and the figures that miss them are listed in README.md and
 signoff/pending.
 
@@ -169,7 +172,7 @@ temperature:
    * - core capacitance
      - susceptance of the core at 77 GHz, through an ammeter in each base lead
    * - varactor branch against Vtune
-     - AC C-V of lobar_tune at 77 GHz from 0 V to VCC at band code 0
+     - AC C-V of lobar_tune, with its straps, at 77 GHz from 0 V to VCC at band code 0
    * - supply and temperature
      - AC runs at band code 4 at 1.71 and 1.89 V, and 25 C from the corner
    * - frequency correction
@@ -188,5 +191,10 @@ Layout
 
 .. image:: layout.png
 
-lobar_core sits above lobar_tune, mirror-symmetric about the differential axis, with the inductor
-ports on TopMetal2 at the cell edges. The inductors are lumped models outside the drawn cells.
+lobar_core sits above the varactor cell and the bank, every cell mirror-symmetric about the
+differential axis, with the inductor ports at the core's bottom edge. The inductors are lumped models
+outside the drawn cells. The wiring of each drawn tank path is estimated from the layout and carried
+in the netlists as a series inductance and resistance (design description, "Layout"); the largest path
+inside a drawn cell is 11.45 pH, to the outermost varactor column. The C_E returns must meet the
+ground of the chip at the core's top edge, as drawn, because their common-mode path is part of the
+simulated circuit.

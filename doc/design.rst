@@ -349,7 +349,7 @@ transient step's error"). The whole-circuit benches are:
      - What it runs
    * - startup
      - deck and post script
-     - the whole circuit from EN for 12 ns (the last 2 ns measured) at band code 4 and Vtune = VCC/2, and at codes 0 and 7 with
+     - the whole circuit from EN for 14 ns (the last 2 ns measured) at band code 4 and Vtune = VCC/2, and at codes 0 and 7 with
        Vtune = 0 V for the project rows; a run that stops short is repeated with gear integration,
        and an output still growing when the window opens is printed with the time that its start-up
        is known to exceed

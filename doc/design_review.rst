@@ -271,7 +271,7 @@ Review of the drawn build
    * - L2
      - The 8 to 10 ns start-up window was still drifting.
      - minor
-     - The run lasts 12 ns and is measured from 10 ns; the amplitude change across the window is
+     - The run lasts 14 ns and is measured from 12 ns; the amplitude change across the window is
        printed.
      - ``startup`` (row startup_settled)
    * - L3

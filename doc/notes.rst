@@ -597,8 +597,10 @@ Start-up window still settling
 
 The startup bench measured its last 2 ns of a 10 ns run. In a 16 ns run at tt the output amplitude
 still fell by 0.8% and the frequency rose by 0.12% over 8 to 10 ns, against 0.1% from 10 to 12 ns,
-while the self-heating and the varactor anodes settled. The run now lasts 12 ns and is measured from
-10 to 12 ns, and the bench prints the amplitude change across that window (row startup_settled).
+while the self-heating and the varactor anodes settled. The bench now prints the amplitude change
+across its window (row startup_settled). With a 12 ns run measured from 10 ns, the whole run of commit
+1675ad2 gave 0.58% at slow_cold, where the anode bias resistors are slower, so the run now lasts 14 ns
+and is measured from 12 to 14 ns.
 
 Peak VCE during enable
 ----------------------

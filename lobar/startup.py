@@ -10,10 +10,10 @@ from .measure import (MeasureError, NotSettled, cycle_amplitudes, frequency, fun
 from .runner import NODES, STEP_S, swings
 
 ENABLE_S = 0.2e-9
-# the self-heating and the anode bias settle within 10 ns: from 8 to 10 ns the amplitude still fell
-# by 0.8% and the frequency rose by 0.12%, against 0.1% over 10 to 12 ns in a 16 ns run at tt
-FINAL_START_S = 10e-9
-FINAL_STOP_S = 12e-9
+# the self-heating and the varactor anodes settle late: at tt the amplitude still fell by 0.8% over
+# 8 to 10 ns against 0.1% over 10 to 12 ns (16 ns run), and at slow_cold by 0.58% over 10 to 12 ns
+FINAL_START_S = 12e-9
+FINAL_STOP_S = 14e-9
 GEAR_NOTE = "repeated with gear"
 CONDUCTING_SHARE = 0.1
 # the specification's start-up limit. An output still growing when the final window opens is

@@ -16,13 +16,11 @@ failures included. They are not edited by hand.
        temperature and passive ranges that tt, slow_cold and fast_hot leave out
    * - crossings/startup.txt, crossings/sweep.txt
      - ``make crossings``
-     - what ``signoff sim runs/crossings.toml BENCH --samples 0`` printed for every crossing corner;
-       the recorded files were made with every corner at once, before the target ran two at a time, and
-       crossings/startup.txt with a 9 ns startup deck measured from 7 to 9 ns (the deck now runs 10 ns,
-       measured from 8 to 10 ns), and crossings/sweep.txt with every point grown from tank noise over
-       1.5 ns (the points now start from a 20 fC kick and run 1.0 ns)
+     - what ``signoff sim runs/crossings.toml BENCH -j 2 --samples 0`` printed for every crossing
+       corner, with the drawn leaf cells, their straps and the present 12 ns startup deck and 1.0 ns
+       kicked sweep points, paths given from the project's root
    * - sweep_mismatch.txt
      - ``make sweep-mismatch``
-     - what ``signoff sim signoff/lobar.toml sweep --corner tt --samples 10`` printed, ten fixed seeds,
-       with the redrawn tune and the sweep's 1.0 ns kicked points; signoff sim ends with exit 1 because
-       the tuning_coverage row is missed
+     - what ``signoff sim signoff/lobar.toml sweep -j 2 --corner tt --samples 10`` printed, ten fixed
+       seeds; signoff sim ends with exit 1 where a row is missed, and the file then says so on its
+       last line

@@ -185,9 +185,9 @@ def test_harmonics_of_a_known_tone():
 
 
 def growing_start(path, stop):
-    # the output grows by e every nanosecond until it settles at 12 ns
+    # the output grows by e every nanosecond until the end of the measured window
     time = uneven_grid(stop, step=0.5e-12)
-    envelope = 0.2 * np.exp(np.minimum(time - 12e-9, 0.0) / 1e-9)
+    envelope = 0.2 * np.exp(np.minimum(time - startup.FINAL_STOP_S, 0.0) / 1e-9)
     half = 0.5 * envelope * np.sin(2 * np.pi * FREQ * time)
     write_table(path, time, 1.5 + half, 1.5 - half)
 
