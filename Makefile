@@ -54,11 +54,12 @@ pending:
 # failures too, is kept under runs/ and committed. two runs at a time, because
 # eight sweeps of four points each on 8 cores ran past the 30-minute time-out
 CROSSING_BENCHES ?= startup sweep
+CROSSING_JOBS ?= 2
 crossings: venv layout
 	mkdir -p runs/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at every crossing"; \
-	  signoff sim runs/crossings.toml $$bench -j 2 --samples 0 2>&1 | sed 's|$(CURDIR)/||g' > runs/crossings/$$bench.txt; \
+	  signoff sim runs/crossings.toml $$bench -j $(CROSSING_JOBS) --samples 0 2>&1 | sed 's|$(CURDIR)/||g' > runs/crossings/$$bench.txt; \
 	  status=$${PIPESTATUS[0]}; [ $$status = 0 ] || echo "exit $$status from signoff sim" >> runs/crossings/$$bench.txt; \
 	  grep -v "^band [0-7] vtune" runs/crossings/$$bench.txt | tail -n 12; \
 	done
