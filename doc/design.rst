@@ -446,15 +446,11 @@ follower"). Every band oscillates at every other crossing. The misses, all liste
 CPU budget
 ----------
 
-The extracted core and tune make the whole circuit about 1.5 times slower than the schematic. A sweep
-point of 1.0 ns costs about 17 s of one core when the machine is otherwise idle, so the sweep takes
-about 16 CPU-minutes per corner and runs four points at a time. A 10 ns startup run costs about 2.5
-CPU-minutes, and the model bench about 6.5 CPU-minutes per corner, most of it in its 19 transistor
-points. Whole runs of ``.ci/run`` from fresh clones of commits e3c9339, d3b2580 and a712fd3 took 27.5,
-28.9 and 28.9 minutes on 8 cores (177 to 182 CPU-minutes), of which the spec stage took 21.5 to 22.6
-minutes and the two planted faults, which run one after the other, 5 minutes. The run before the model
-bench took 26.5 minutes. That leaves about one minute under the 30-minute limit. The next saving would
-be sweep, mid-tune and model points of 0.8 ns, because the points tried reach their full swing within
-0.3 ns of the kick. ``.ci/run`` prints the CPU time of every bench after the
+A sweep point of 1.0 ns costs about 9 s of one core on the drawn leaf cells with their straps, so the
+sweep takes about 9 CPU-minutes per corner and runs four points at a time. A 14 ns startup run costs
+about 2.4 CPU-minutes, and the model bench about 3.3 CPU-minutes per corner. The whole run of
+``.ci/run`` from a fresh clone of commit a111b07 took 14.7 minutes on 8 cores, 96 CPU-minutes of
+simulation (startup 45, sweep 28, model 10, midtune 7), of which the spec stage took 11.6 minutes and
+the two planted faults, which run one after the other, 2.5 minutes. ``.ci/run`` prints the CPU time of every bench after the
 run (``python3 -m lobar.cputime build/signoff/lobar``; the times grow when more runs share the cores
 than there are cores), and no single ngspice run comes near the 15-minute limit.

@@ -577,8 +577,8 @@ With the straps in the netlist the tank bench's resonance at band code 4 and tt 
 every cell from its schematic to 70.2 GHz with every cell from its extraction (78.4 with the core alone
 extracted, 73.8 with the varactor cell alone, 79.8 with the bank alone), and the start-up ratio at code
 7 from 1.48 to 1.28. L_B came down from 13.2 to 10.15 pH to bring band 4 back near 76.5 GHz; that raised
-the ratio at code 7 to 1.39, because the core's negative conductance grows with frequency faster than
-the inductor loss does.
+the ratio at code 7 to 1.37 at tt (1.22 at slow_cold, whole run of a111b07), because the core's negative
+conductance grows with frequency faster than the inductor loss does.
 
 Frequency read with the transient step's error
 ----------------------------------------------
@@ -588,9 +588,9 @@ coverage margins and the model inherited the error. Every transient bench now co
 by f = tan(pi f_sim h) / (pi h) with its own step, and the sweep repeats band 4 at Vtune = VCC/2 at a
 0.125 ps step at every corner and prints the difference (``step_error_pct``). A run that falls back to
 gear, whose error the relation does not describe, runs at 0.125 ps and is printed as read. On the
-schematic the relation left 0.006% at tt; on the drawn cells it over-corrects by 0.07% at tt (76.351
-against 76.299 GHz in a sweep at tt while L_B was 10.1 pH). The correction is therefore good to about
-0.05 GHz, which the coverage margins carry.
+schematic the relation left 0.006% at tt; on the drawn cells with their straps it over-corrects by
+0.069% at tt, 0.048% at slow_cold and 0.091% at fast_hot (whole run of a111b07). The corrected
+frequencies are therefore good to about 0.07 GHz, which the coverage margins carry.
 
 Start-up window still settling
 ------------------------------

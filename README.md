@@ -30,47 +30,55 @@ current at the lossier band codes so that the tank swing holds, and a MOS-HBT ca
 
 ## Results
 
-The core (lobar_core) and the tuning block (lobar_tune) are drawn. Every whole-circuit figure below
-comes from their capacitance-only extraction with the bias and the buffer as schematics (source
-"extracted"), a block bench on a schematic block is marked "schematic", and the Python model's
-estimates "model". Every figure comes from the whole `signoff run signoff/lobar.toml` that `.ci/run`
-made from a fresh clone of commit a712fd3 (28.9 minutes, 178 CPU-minutes on 8 cores), and the runs of
-e3c9339 and d3b2580 printed the same figures. One bench at
-one corner is `signoff sim signoff/lobar.toml BENCH --corner CORNER`. The specification's limits are
-in signoff/lobar.limits.toml, and the rows that are not met are listed with their reasons in
-signoff/pending. The transient benches read every frequency about 0.5% low because of their 0.5 ps
-step (doc/notes.rst, "Frequency error of the transient step").
+The core (lobar_core), the varactors (lobar_var) and the bank's unit and level cells are drawn. Every
+whole-circuit figure below comes from their capacitance-only extraction, with the estimated inductance
+and resistance of their wiring as straps at the cell ports and the bias and the buffer as schematics
+(source "extracted"); a block bench on a schematic block is marked "schematic", the layout script's
+estimates "layout", and the Python model's estimates "model". Every figure comes from the whole `signoff
+run signoff/lobar.toml` that `.ci/run` made from a fresh clone of commit a111b07 (14.7 minutes, 96
+CPU-minutes of simulation on 8 cores). One bench at one corner is `signoff sim signoff/lobar.toml BENCH
+--corner CORNER`. The specification's limits are in signoff/lobar.limits.toml, and the rows that are not
+met are listed with their reasons in signoff/pending. Every transient frequency is corrected for the
+0.5 ps trapezoidal step; against a 0.125 ps run the corrected figure is 0.05 to 0.09% high (doc/notes.rst,
+"Frequency read with the transient step's error").
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Start-up, EN to 90% amplitude (band 4) | at most 5 ns | 2.30 ns | 3.59 ns | 2.01 ns | startup | extracted |
-| Start-up over 10 mismatch seeds | at most 5 ns | 2.20 to 2.39 ns (10) |  |  | startup | extracted |
-| Start-up at band codes 0 and 7, Vtune 0 V (project) | at most 5 ns | 2.56, 2.69 ns | 3.35, 3.82 ns | 2.58, 2.62 ns | startup | extracted |
-| Clean period, spread of settled periods | at most 1% (tt) | 0.16% | 0.12% | 0.24% | startup | extracted |
-| Frequency at band 4, Vtune = VCC/2 |  | 76.02 GHz | 73.87 GHz | 78.80 GHz | startup | extracted |
-| Output power at band 4 |  | 1.68 dBm | 0.65 dBm | 2.21 dBm | startup | extracted |
-| Output power over 10 mismatch seeds | at least -3 dBm | 1.37 to 1.98 dBm (10) |  |  | startup | extracted |
-| Supply power at band 4 | at most 130 mW (tt) | 66.1 mW | 62.0 mW | 71.4 mW | startup | extracted |
-| Supply current at band 4 |  | 36.7 mA | 36.2 mA | 37.8 mA | startup | extracted |
-| Second harmonic at OUTP, third harmonic differential |  | -5.8, -26.9 dBc | -7.8, -48.8 dBc | -5.2, -20.1 dBc | startup | extracted |
-| In-phase against differential swing, codes 0 and 7 (project) | at most -6 dB | -11.5, -12.1 dB | -12.7, -15.8 dB | -11.4, -11.0 dB | startup | extracted |
-| Best band's margin over 76 to 77 GHz | at least 0 GHz | -0.01 GHz | -1.69 GHz | -1.05 GHz | sweep | extracted |
-| Band span, codes 7 to 0 |  | 74.55 to 77.83 GHz | 72.81 to 75.31 GHz | 77.05 to 80.63 GHz | sweep | extracted |
-| Least overlap of adjacent bands | at least 0.5 GHz (project 1.0) | 0.62 GHz | 0.60 GHz | 0.92 GHz | sweep | extracted |
+| Start-up, EN to 90% amplitude (band 4) | at most 5 ns | 2.31 ns | 3.44 ns | 2.08 ns | startup | extracted |
+| Start-up over 10 mismatch seeds | at most 5 ns | 2.21 to 2.40 ns (10) |  |  | startup | extracted |
+| Start-up at band codes 0 and 7, Vtune 0 V (project) | at most 5 ns | 2.84, 3.34 ns | 3.68, 4.91 ns | 4.12, 3.46 ns | startup | extracted |
+| Clean period, spread of settled periods | at most 1% (tt) | 0.16% | 0.14% | 0.14% | startup | extracted |
+| Frequency at band 4, Vtune = VCC/2 |  | 76.23 GHz | 73.99 GHz | 78.93 GHz | startup | extracted |
+| Output power at band 4 |  | 0.48 dBm | -0.62 dBm | 0.83 dBm | startup | extracted |
+| Output power over 10 mismatch seeds | at least -3 dBm | 0.25 to 0.77 dBm (10) |  |  | startup | extracted |
+| Supply power at band 4 | at most 130 mW (tt) | 64.4 mW | 58.9 mW | 69.5 mW | startup | extracted |
+| Supply current at band 4 |  | 35.8 mA | 34.5 mA | 36.8 mA | startup | extracted |
+| Second harmonic at OUTP and OUTN, third harmonic differential |  | -11.7, -11.6, -25.6 dBc | -13.1, -13.1, -27.0 dBc | -11.7, -11.7, -25.6 dBc | startup | extracted |
+| Peak VCE from enable, once the core conducts (project) | at most 1.6 V | 1.75 V | 1.69 V | 1.87 V | startup | extracted |
+| Amplitude drift across the measured window (project) | at most 0.5% | 0.04% | 0.10% | 0.02% | startup | extracted |
+| In-phase against differential swing, codes 0 and 7 (project) | at most -6 dB | -15.5, -19.9 dB | -16.5, -22.9 dB | -15.8, -18.8 dB | startup | extracted |
+| Best band's margin over 76 to 77 GHz | at least 0 GHz | +0.03 GHz | -1.85 GHz | -1.36 GHz | sweep | extracted |
+| Band span, codes 7 to 0 |  | 74.90 to 77.66 GHz | 73.03 to 75.15 GHz | 77.36 to 80.30 GHz | sweep | extracted |
+| Least overlap of adjacent bands | at least 0.5 GHz (project 1.0) | 0.71 GHz | 0.66 GHz | 1.04 GHz | sweep | extracted |
 | Bands oscillating at every tuning point | 8 | 8 | 8 | 8 | sweep | extracted |
-| Peak VCE of core and buffer HBTs | at most 1.6 V | 1.39 V | 1.31 V | 1.57 V | sweep | extracted |
-| Peak forward B-C voltage of the core (project) | at most 0.2 V | 0.11 V | 0.13 V | 0.12 V | sweep | extracted |
-| Base swing spread over bands and tuning (project) | at most 30% | 6.8% | 20.9% | 19.2% | sweep | extracted |
-| One band over 76 to 81 GHz (stretch) | at least 0 GHz | -3.17 GHz |  |  | sweep | extracted |
-| Pushing at mid-tune, largest step | at most 1 GHz/V | 0.61 GHz/V | no mid-tune (0.43 GHz/V at 75.3 GHz) | no mid-tune (1.15 GHz/V at 77.0 GHz) | midtune | extracted |
-| Output power at mid-tune | at least -3 dBm | 1.48 dBm | no mid-tune (-0.41 dBm) | no mid-tune (2.55 dBm) | midtune | extracted |
-| Phase noise at 1 MHz, Leeson's estimate | at most -80 dBc/Hz (stretch -87) | -93.3 dBc/Hz | -93.3 dBc/Hz (nearest point, 75.3 GHz) | -93.3 dBc/Hz (nearest point, 77.0 GHz) | model | model |
-| Model frequency error after its correction | at most 1% | 0.23% | 0.34% | 0.26% | model | model against extracted |
-| Model frequency error without the correction | | 2.82% | 1.41% | 4.04% | model | model against extracted |
-| Core against tank loss at code 7 (project) | at least 1.5 | 1.46 | 1.27 | 1.59 | tank | extracted |
+| Peak VCE of core and buffer HBTs | at most 1.6 V | 1.37 V | 1.32 V | 1.46 V | sweep | extracted |
+| Peak forward B-C voltage of the core (project) | at most 0.2 V | 0.06 V | 0.10 V | 0.02 V | sweep | extracted |
+| Base swing spread over bands and tuning (project) | at most 30% | 16.7% | 24.8% | 29.6% | sweep | extracted |
+| Emitter common mode at 2f0, largest |  | 37.0 mV | 29.8 mV | 45.6 mV | sweep | extracted |
+| Step-corrected frequency against a 0.125 ps run |  | 0.069% | 0.048% | 0.091% | sweep | extracted |
+| One band over 76 to 81 GHz (stretch) | at least 0 GHz | -3.34 GHz |  |  | sweep | extracted |
+| Pushing at mid-tune, largest step | at most 1 GHz/V | 0.51 GHz/V | no mid-tune (0.39 GHz/V at 75.15 GHz) | no mid-tune (0.91 GHz/V at 77.36 GHz) | midtune | extracted |
+| Output power at mid-tune | at least -3 dBm | 0.19 dBm | no mid-tune (-1.49 dBm) | no mid-tune (1.07 dBm) | midtune | extracted |
+| Phase noise at 1 MHz, Leeson's estimate | at most -80 dBc/Hz (stretch -87) | -92.6 dBc/Hz | -92.7 dBc/Hz (nearest point, 75.15 GHz) | -91.8 dBc/Hz (nearest point, 77.36 GHz) | model | model |
+| Model frequency error after its correction | at most 1% | 0.61% | 0.31% | 0.63% | model | model against extracted |
+| Model frequency error without the correction | | 1.80% | 0.52% | 3.04% | model | model against extracted |
+| Largest tank path inside a drawn cell (project) | at most 1.5 pH | 11.45 pH |  |  | paths | layout |
+| Paths of 0.5 pH or more that no strap carries (project) | 0 | 1 |  |  | paths | layout |
+| Core against tank loss at code 7 (project) | at least 1.5 | 1.37 | 1.22 | 1.48 | tank | extracted |
 | k = (C1 + C_BE) / C_BE (project) | at least 2 | 3.33 | 3.69 | 3.11 | tank | extracted |
-| Resonance change for 10% more core current (project) | at most 0.3% | 0.27% | 0.18% | 0.33% | tank | extracted |
-| Varactor change, 0 V to VCC (project) | at least 8% | 9.20% | 8.21% | 11.61% | tune_cv | extracted |
+| Resonance change for 10% more core current (project) | at most 0.3% | 0.32% | 0.21% | 0.40% | tank | extracted |
+| Varactor change, 0 V to VCC (project) | at least 8% | 9.79% | 8.49% | 13.07% | tune_cv | extracted |
+| Bank LSB step, on/off ratio, Q on (project) | at least 4 fF, 2.5, 2.5 | 4.14 fF, 1.58, 3.51 | 3.40 fF, 1.45, 2.95 | 3.64 fF, 1.53, 3.80 | bank | extracted |
 | Bias loops, least phase margin (project) | at least 45 deg | 53.9 deg | 56.2 deg | 55.8 deg | loopgain | schematic |
 | Bias current (project) | at most 2 mA | 1.89 mA | 1.70 mA | 1.98 mA | bias | schematic |
 | Buffer output power (stretch) | at least 0 dBm | 3.86 dBm | 4.16 dBm | 2.84 dBm | buffer | schematic |
@@ -78,9 +86,11 @@ step (doc/notes.rst, "Frequency error of the transient step").
 No band reaches 76.5 GHz at slow_cold or fast_hot, so those corners have no mid-tune point. The
 midtune bench prints no figure there and reports the nearest point, and the model's phase noise there
 is given at its nearest point. The drawn cells pass the kit's DRC and LVS (`signoff run
-signoff/lobar_core.toml`, `signoff run signoff/lobar_tune.toml`). The datasheet (doc/datasheet.rst)
-holds the band edges at every corner, K_VCO, the harmonics and the model. The design is described in
-doc/design.rst, and the trade-offs behind the unmet rows in doc/notes.rst.
+signoff/lobar_core.toml`, `signoff run signoff/lobar_tune.toml`). Capacitance-only extraction sees no
+inductance, so every tank current path of the drawn cells is estimated by the layout script and carried
+in the netlists as a strap (doc/design.rst, "Layout"); signoff/pending says so under a 'tool:' row. The
+datasheet (doc/datasheet.rst) holds the band edges at every corner, K_VCO, the harmonics and the model.
+The design is described in doc/design.rst, and the trade-offs behind the unmet rows in doc/notes.rst.
 
 ![Frequency against Vtune for every band at the three corners](doc/sweep_bands.png)
 
