@@ -69,7 +69,7 @@ whole set with ``make signoff``.
      - A scale and a varactor share fitted at each corner on three transistor points of band 4, and
        judged on twelve other points in bands 0, 3 and 7.
      - ``model`` bench (row model_agreement), which prints the error with and without the correction;
-       planted fault collector_inductor_swap
+       planted fault collector_inductor_copy (row phase_noise)
    * - R10
      - A single varactor instance per side moves the frequency by about 1 GHz sigma.
      - minor

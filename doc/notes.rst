@@ -165,6 +165,34 @@ bench's model_agreement row). The shorted chokes do not load the model's loaded 
 the tank without the core, because the chokes and R_E sit behind the core's base leads. Their loss
 shows as a smaller negative conductance of the core, and so as a smaller swing and a lower frequency.
 
+With the tank redrawn and its wiring in the netlist, the 31 pH slip no longer moved a model row past
+its limit: the whole run's fault stage of commit a111b07 gave 0.16% at tt, 0.24% at slow_cold and 0.81%
+at fast_hot, and the planted fault went uncaught. The model bench on patched copies of that commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Model error after correction
+     - Phase noise at 1 MHz
+   * - collector inductors 31 pH instead of 13 pH
+     - 0.16% at tt, 0.24% at slow_cold, 0.81% at fast_hot
+     - -87.4 dBc/Hz at fast_hot
+   * - collector inductors 35 pH, the gate inductor's value
+     - 0.32% at tt, 0.19% at slow_cold, 0.98% at fast_hot
+     - -87.1 at tt, -89.8 at slow_cold, -79.1 dBc/Hz at fast_hot
+   * - collector inductors 40 pH
+     - at fast_hot band 0 does not oscillate at Vtune 0
+     - not measured
+   * - collector inductors 50 pH
+     - at fast_hot band 4 does not oscillate at Vtune 0
+     - not measured
+
+At 35 pH the collector network resonates so near the band that at fast_hot the frequency falls, the
+model's nearest point to 76.5 GHz moves to band 0 and its base swing to 0.07 V, and Leeson's estimate
+passes the -80 dBc/Hz limit. The planted model fault is now that slip, the gate inductor's value entered
+on the collector loads, aimed at the phase_noise row. It passes that limit by 0.9 dB at one corner.
+
 Model against the transistors
 -----------------------------
 
