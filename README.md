@@ -36,7 +36,8 @@ and resistance of their wiring as straps at the cell ports and the bias and the 
 (source "extracted"); a block bench on a schematic block is marked "schematic", the layout script's
 estimates "layout", and the Python model's estimates "model". Every figure comes from the whole `signoff
 run signoff/lobar.toml` that `.ci/run` made from a fresh clone of commit a111b07 (14.7 minutes, 96
-CPU-minutes of simulation on 8 cores). One bench at one corner is `signoff sim signoff/lobar.toml BENCH
+CPU-minutes of simulation on 8 cores), and the run of commit 91b9c2e, whose changes since are the planted
+model fault and the documents, printed the same figures and caught both planted faults (14.6 minutes). One bench at one corner is `signoff sim signoff/lobar.toml BENCH
 --corner CORNER`. The specification's limits are in signoff/lobar.limits.toml, and the rows that are not
 met are listed with their reasons in signoff/pending. Every transient frequency is corrected for the
 0.5 ps trapezoidal step; against a 0.125 ps run the corrected figure is 0.05 to 0.09% high (doc/notes.rst,
