@@ -51,7 +51,7 @@ xdvcc1 vcc gnd cap_cmim w=40u l=40u ; 2.4 pf, ac ground for l_c and the loads
 xdvcc2 vcc gnd cap_cmim w=40u l=40u ; as xdvcc1
 
 * estimated wire loads
-* the drawn core and tune bring their own extracted wiring; the loads below
+* the drawn cells bring their own extracted wiring and their straps; the loads below
 * are the undrawn reach from their edge ports to the inductors and pins
 xwbp padp gnd cparasitic c=3f
 xwbn padn gnd cparasitic c=3f

@@ -634,7 +634,7 @@ Peak VCE during enable
 ----------------------
 
 The sweep's peak VCE rows start from the EN-high operating point. Over the startup run, counted from the
-moment the core carries a tenth of its current (about 1 mA per side), the core and buffer HBTs reach
+moment V_E reaches a tenth of its settled level (about 0.6 mA per side in R_E), the core and buffer HBTs reach
 1.75 V at tt, because VCE is still VCC less a small V_E while the current rises through the first
 nanosecond. Before that moment the HBTs are off and their VCE is the supply itself. Row vce_enable
 holds this figure at 1.6 V and stays in signoff/pending. The junction sees that voltage at low current

@@ -48,7 +48,8 @@ def netlist_straps(texts):
 
 
 def check(paths, straps, instances):
-    """Problems with the straps: a path of 0.5 pH or more with no strap, or a strap the netlist lacks."""
+    """Problems with the straps: a path of 0.5 pH or more with no strap, a strap the netlist lacks or
+    carries at another value, or a netlist strap that no printed path stands behind."""
     problems = []
     for (cell, name), (inductance, _, strap) in sorted(paths.items()):
         if inductance >= CARRIED_PH and strap not in straps:
@@ -61,6 +62,9 @@ def check(paths, straps, instances):
             if abs(l_net - inductance) > 0.006 or abs(r_net - resistance) > 0.00006:
                 problems.append(f"{key} carries l={l_net}p r={r_net} where the layout gives "
                                 f"l={inductance:.2f}p r={resistance:.4f}")
+    for key in sorted(instances):
+        if not any(re.fullmatch(rf"xs_{name}(_[pn])?", key) for name in straps):
+            problems.append(f"{key} carries no path that the layout prints")
     return problems
 
 

@@ -54,7 +54,7 @@ def window_drift_pct(time, output, start, stop):
 
 
 def conducting_from(time, emitter_resistor):
-    """First time that the core's V_E reaches a tenth of its settled level, about 1 mA per side.
+    """First time that the core's V_E reaches a tenth of its settled level, about 0.6 mA per side in R_E.
 
     Before that the HBTs are off and their VCE is the supply itself."""
     settled = emitter_resistor[(time >= FINAL_START_S) & (time <= FINAL_STOP_S)].mean()

@@ -43,6 +43,12 @@ def test_a_strap_that_differs_or_is_missing_is_reported():
     assert check(paths, straps, netlist_straps([missing])) == ["strap bank_join is in no netlist"]
 
 
+def test_a_netlist_strap_with_no_printed_path_is_reported():
+    paths, straps = parse((CASES / "paths.log").read_text())
+    stale = NETLIST + "xs_old_bus_p basep oldp strap l=4.00p r=0.0100\n"
+    assert check(paths, straps, netlist_straps([stale])) == ["xs_old_bus_p carries no path that the layout prints"]
+
+
 def test_a_large_path_without_a_strap_is_reported():
     paths, straps = parse((CASES / "paths.log").read_text())
     paths[("lobar_core", "c1_loop")] = (0.6, 0.004, None)
