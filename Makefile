@@ -53,7 +53,7 @@ pending:
 # crossings and the sweep's mismatch run, outside CI; each run's output,
 # failures too, is kept under runs/ and committed. two runs at a time, because
 # eight sweeps of four points each on 8 cores ran past the 30-minute time-out
-CROSSING_BENCHES ?= startup sweep
+CROSSING_BENCHES ?= startup midtune sweep
 CROSSING_JOBS ?= 2
 crossings: venv layout
 	mkdir -p runs/crossings

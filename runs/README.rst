@@ -14,7 +14,7 @@ failures included. They are not edited by hand.
      - written here
      - the configuration of the crossings: the corners of the specification's process, supply,
        temperature and passive ranges that tt, slow_cold and fast_hot leave out
-   * - crossings/startup.txt, crossings/sweep.txt
+   * - crossings/startup.txt, crossings/midtune.txt, crossings/sweep.txt
      - ``make crossings``
      - what ``signoff sim runs/crossings.toml BENCH -j 2 --samples 0`` printed for every crossing
        corner, with the drawn leaf cells, their straps and the present 12 ns startup deck and 1.0 ns
