@@ -11,7 +11,7 @@ vband1 band1x 0 {vdig}
 rband1 band1x band1 1k
 vband2 band2x 0 {vdig}
 rband2 band2x band2 1k
-x1 iref en band0 band1 band2 vbb vgb vcas voff ilp iln vcc_b 0 lobar_bias
+x1 iref en band0 band1 band2 vbb vgb vcas voff hold ilp iln vcc_b 0 lobar_bias
 
 * core current legs held at the lowest v_e
 vlegp ilp 0 0.4

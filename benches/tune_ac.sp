@@ -13,14 +13,14 @@ vbp0 bp0 0 dc {vbase} ac 0.5
 vbn0 bn0 0 dc {vbase} ac 0.5 180
 vtp0 tp0 0 {vdd/2}
 vtn0 tn0 0 {vdd/2}
-x0 bp0 bn0 tp0 tn0 band band band voff 0 lobar_tune
+x0 bp0 bn0 tp0 tn0 band band band voff 0 0 lobar_tune
 
 * vtune = vcc
 vbpx bpx 0 dc {vbase} ac 0.5
 vbnx bnx 0 dc {vbase} ac 0.5 180
 vtpx tpx 0 {vdd}
 vtnx tnx 0 0
-xx bpx bnx tpx tnx band band band voff 0 lobar_tune
+xx bpx bnx tpx tnx band band band voff 0 0 lobar_tune
 
 .control
 ac lin 1 77g 77g

@@ -37,21 +37,21 @@ vdn0 bn0 0 sin({vbase} {vpk} {fdrv} 0 0 180)
 vtp0 tp0 0 {vdd/2}
 vtn0 tn0 0 {vdd/2}
 xld0 offd0 offlevel
-xd0 bp0 bn0 tp0 tn0 band0 band1 band2 offd0 0 lobar_tune
+xd0 bp0 bn0 tp0 tn0 band0 band1 band2 offd0 0 0 lobar_tune
 
 vdpm bpm 0 sin({vbase} {vpk} {fdrv})
 vdnm bnm 0 sin({vbase} {vpk} {fdrv} 0 0 180)
 vtpm tpm 0 {vdd*3/4}
 vtnm tnm 0 {vdd/4}
 xldm offdm offlevel
-xdm bpm bnm tpm tnm band0 band1 band2 offdm 0 lobar_tune
+xdm bpm bnm tpm tnm band0 band1 band2 offdm 0 0 lobar_tune
 
 vdpx bpx 0 sin({vbase} {vpk} {fdrv})
 vdnx bnx 0 sin({vbase} {vpk} {fdrv} 0 0 180)
 vtpx tpx 0 {vdd}
 vtnx tnx 0 0
 xldx offdx offlevel
-xdx bpx bnx tpx tnx band0 band1 band2 offdx 0 lobar_tune
+xdx bpx bnx tpx tnx band0 band1 band2 offdx 0 0 lobar_tune
 
 * varactor branch alone
 * Only basep is driven here, so the p-side varactor current is the one that leaves through the tuning pins.
@@ -60,21 +60,21 @@ vsn0 sn0 0 {vbase}
 vup0 up0 0 {vdd/2}
 vun0 un0 0 {vdd/2}
 xls0 offs0 offlevel
-xs0 sp0 sn0 up0 un0 band0 band1 band2 offs0 0 lobar_tune
+xs0 sp0 sn0 up0 un0 band0 band1 band2 offs0 0 0 lobar_tune
 
 vspm spm 0 sin({vbase} {vpk} {fdrv})
 vsnm snm 0 {vbase}
 vupm upm 0 {vdd*3/4}
 vunm unm 0 {vdd/4}
 xlsm offsm offlevel
-xsm spm snm upm unm band0 band1 band2 offsm 0 lobar_tune
+xsm spm snm upm unm band0 band1 band2 offsm 0 0 lobar_tune
 
 vspx spx 0 sin({vbase} {vpk} {fdrv})
 vsnx snx 0 {vbase}
 vupx upx 0 {vdd}
 vunx unx 0 0
 xlsx offsx offlevel
-xsx spx snx upx unx band0 band1 band2 offsx 0 lobar_tune
+xsx spx snx upx unx band0 band1 band2 offsx 0 0 lobar_tune
 
 * fundamental products
 btot0c pt0c 0 v=-i(vdp0)*v(cosine)

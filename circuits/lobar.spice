@@ -3,7 +3,7 @@
 .subckt lobar vcc gnd iref en band2 band1 band0 vtunep vtunen outp outn
 
 * bias
-xbias iref en band0 band1 band2 vbb vgb vcas voff rep ren vcc gnd lobar_bias
+xbias iref en band0 band1 band2 vbb vgb vcas voff hold rep ren vcc gnd lobar_bias
 xdvbb vbb gnd cap_cmim w=13u l=13u ; 254 ff, a 1.35 pf cap held vbb back after enable
 * the joined base-inductor ends reach vbb through rdamp, which carries no
 * differential current but spoils the in-phase mode of the two halves
@@ -11,10 +11,10 @@ xrdamp vbb vbbt gnd rsil w=4u l=10u ; about 20 ohm, a few mv of base-current dro
 * vcas decoupled in the buffer
 
 * tank
-xlbp vbbt padp inductor l=10.15p ; centres band 4 near 76.5 ghz at tt with the extracted cells and their straps
-xlbn vbbt padn inductor l=10.15p ; as xlbp
+xlbp vbbt padp inductor l=10.11p ; puts 76 to 77 ghz inside band 1 at tt with the extracted cells and their straps
+xlbn vbbt padn inductor l=10.11p ; as xlbp
 xcore basep basen colp coln emitp emitn rep ren retp retn gnd lobar_core
-xtune padp padn vtunep vtunen band0 band1 band2 voff gnd lobar_tune
+xtune padp padn vtunep vtunen band0 band1 band2 voff hold gnd lobar_tune
 xdvtp vtunep gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the varactor cathodes
 xdvtn vtunen gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the anode bias
 
@@ -76,4 +76,5 @@ xwvgb vgb gnd cparasitic c=10f
 xwvcas vcas gnd cparasitic c=10f
 xwenable en gnd cparasitic c=10f
 xwiref iref gnd cparasitic c=10f
+xwhold hold gnd cparasitic c=10f
 .ends lobar

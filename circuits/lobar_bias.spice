@@ -1,4 +1,4 @@
-.subckt lobar_bias iref en band0 band1 band2 vbb vgb vcas voff ilegp ilegn vcc gnd
+.subckt lobar_bias iref en band0 band1 band2 vbb vgb vcas voff hold ilegp ilegn vcc gnd
 
 * enable inverter
 xrinv vcc enb gnd rhigh w=0.5u l=30u ; about 80k, 22 ua while enabled
@@ -89,5 +89,14 @@ xmsv voff enb gnd gnd sg13_hv_nmos w=1u l=0.45u ; holds the bank level at 0 v
 xckp vccsw kp cap_cmim w=4u l=4u ; 24 ff
 xrkp kp gnd gnd rhigh w=0.5u l=18u ; about 48k, holds pg low for about 1.5 ns at slow_cold, 27k ended it before vcas was up
 xmkp pg kp gnd gnd sg13_lv_nmos w=4u l=0.13u ; holds vccsw - pg below 0.95 v, far inside the lv gate rating
+
+* varactor anode hold
+* the vccsw edge lifts hold, whose switches in lobar_var pull the varactor anodes
+* towards ground while vbb charges the base nodes; without them the coupling caps
+* carried the anodes above their cathodes and the forward biased junctions held
+* off the start at vtune 0 v until the anodes had decayed through 2.5 kohm
+xchold vccsw hold cap_cmim w=10u l=10u ; 150 ff, about 1.3 v on hold at the edge
+xrhold hold gnd gnd rhigh w=0.5u l=4.4u ; about 12k, hold under a vbe some 1.5 ns after the edge
+xmclamp hold gnd gnd gnd sg13_lv_nmos w=1u l=0.13u ; drain diode catches the negative edge at disable
 
 .ends lobar_bias

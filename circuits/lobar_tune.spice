@@ -2,10 +2,10 @@
 * inductance that capacitance-only extraction does not see, from the layout script's estimates
 .include lobar_bank.spice
 
-.subckt lobar_tune basep basen vtunep vtunen band0 band1 band2 voff gnd
+.subckt lobar_tune basep basen vtunep vtunen band0 band1 band2 voff hold gnd
 
 * varactor pair
-xvar varbp varbn vtunep vtunen gnd lobar_var
+xvar varbp varbn vtunep vtunen hold gnd lobar_var
 xs_var_base_p basep varbp strap l=6.77p r=0.6034 ; mean of the paths from the base port through each junction column, its collector band and end bar to the axis
 xs_var_base_n basen varbn strap l=6.77p r=0.6034 ; as xs_var_base_p
 

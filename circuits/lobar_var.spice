@@ -1,4 +1,4 @@
-.subckt lobar_var basep basen vtunep vtunen gnd
+.subckt lobar_var basep basen vtunep vtunen hold gnd
 
 * varactors, p side, in columns under one coupling plate
 xvarp1 vtunep anodep anodep gnd npn13G2 Nx=10 selft=0 $ 6 x nx=10 gives about 103 fF per side through the coupling cap, one column each on a 6.2 um pitch with the collector towards the axis, no self-heating in a junction with no current
@@ -19,6 +19,12 @@ xvarn5 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ same as first
 xvarn6 vtunep anoden anoden gnd npn13G2 Nx=10 selft=0 $ same as first
 xcouplen basen anoden cap_cmim w=37u l=24.5u $ 1.36 pF, 12x the junctions, so the divider keeps about 90% of their change; 37 um spans the six columns
 xbiasn anoden vtunen gnd rppd w=0.5u l=4.5u $ 2.5 kohm, q near 130 from this load, anode time constant 3.4 ns with the coupling cap
+
+* anode hold
+xholdp anodep holdbp gnd gnd npn13G2 Nx=1 selft=0 $ saturates on hold and keeps the anode below its cathode while the base steps up, 3 fF on the anode when off
+xrholdp hold holdbp gnd rhigh w=0.5u l=3.7u $ about 10 kohm, 40 to 60 ua of base current for the 3 ma that the coupling cap passes
+xholdn anoden holdbn gnd gnd npn13G2 Nx=1 selft=0 $ as xholdp
+xrholdn hold holdbn gnd rhigh w=0.5u l=3.7u $ as xrholdp
 
 * no dummies: the p and n halves are mirror images, so each junction sees the same neighbours as its partner
 

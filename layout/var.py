@@ -7,6 +7,8 @@ VAR = {
     "count": 6,
     "couple": {"w": 37.0, "l": 24.5},
     "bias": {"w": 0.5, "l": 4.5},
+    "hold": {"Nx": 1},
+    "hold_base": {"w": 0.5, "l": 3.7},
 }
 
 
@@ -74,9 +76,29 @@ def draw_var(layout):
     s.stack("metal1", "metal3", xr - 0.1, yr - 0.5, xr + 0.6, yr - 0.06)
     s.rect("metal3", xr - 0.1, yr - 0.5, 0.0, yr - 0.06)
 
+    # anode hold switch outboard of the bias resistor: collector over to the anode stub on
+    # metal3, emitter down to the ground bar, base through its resistor to the hold line
+    xh, yh = xr - 5.0, 7.0
+    s.device("npn13G2", VAR["hold"], xh, yh)
+    s.rect("metal1", xh - 0.4, yh + 1.01, xh + 0.4, yh + 1.9)
+    s.stack("metal1", "metal3", xh - 0.4, yh + 1.3, xh + 0.4, yh + 1.9)
+    s.rect("metal3", xh - 0.4, yh + 1.3, xr + 0.3, yh + 1.9)
+    s.rect("metal3", xr - 0.1, stub - 0.4, xr + 0.3, yh + 1.9)
+    s.vias("metal2", xr - 0.1, stub - 0.4, xr + 0.3, stub + 0.4)
+    s.rect("metal2", xh - 0.3, 0.2, xh + 0.3, yh)
+    s.vias("metal1", xh - 0.3, 0.2, xh + 0.3, 0.8)
+    xb = xh - 4.5
+    yb = 1.4
+    s.device("rhigh", VAR["hold_base"], xb, yb)
+    s.rect("metal1", xb + 0.02, yb + VAR["hold_base"]["l"] + 0.15, xh - 0.7, yh - 1.02)
+    s.rect("metal1", xb + 0.02, yh - 1.26, xh - 0.7, yh - 1.02)
+    s.rect("metal1", xb + 0.02, yb - 0.9, xb + 0.48, yb - 0.15)
+    s.stack("metal1", "metal4", xb - 0.1, yb - 0.9, xb + 0.6, yb - 0.35)
+    s.rect("metal4", xb - 0.1, yb - 0.9, 0.0, yb - 0.35)
+
     # thin vtunep line, ground bar and substrate ties
     s.rect("metal2", -0.25, 0.0, 0.0, ends[0][1])
-    s.rect("metal1", xr - 0.6, 0.0, 0.0, 1.0)
+    s.rect("metal1", xh - 0.6, 0.0, 0.0, 1.0)
     for x in (-3.0, -14.0, -25.0, -36.0, xr - 0.5):
         s.device("ptap1", {"w": 1.0, "l": 1.0}, x, 0.0)
 
@@ -85,6 +107,7 @@ def draw_var(layout):
     s.pin("metal1", "gnd", -2.0, 0.0, 2.0, 1.0)
     s.pin("metal2", "vtunep", -0.25, 0.0, 0.25, 1.0)
     s.pin("metal3", "vtunen", -1.0, yr - 0.5, 1.0, yr - 0.06)
+    s.pin("metal4", "hold", -1.0, 0.5, 1.0, 1.05)
     for sign, side in ((-1, "p"), (1, "n")):
         s.pin("topmetal2", "base" + side, sign * 8.0, height - 2.0, sign * 2.0, height)
 

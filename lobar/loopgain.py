@@ -12,7 +12,7 @@ from .measure import MeasureError, read_waves
 from .runner import environment, run_timed
 
 CELL = "lobar_bias"
-PORTS = "iref en band0 band1 band2 vbb vgb vcas voff ilegp ilegn vcc gnd"
+PORTS = "iref en band0 band1 band2 vbb vgb vcas voff hold ilegp ilegn vcc gnd"
 CODES = (0, 7)
 NGSPICE_TIMEOUT_S = 600
 COLUMNS = ["va_re", "va_im", "vb_re", "vb_im", "ib_re", "ib_im"]
@@ -50,7 +50,7 @@ vband1 band1x 0 {band1}
 rband1 band1x band1 1k
 vband2 band2x 0 {band2}
 rband2 band2x band2 1k
-xdut iref en band0 band1 band2 vbb vgb vcas voff rep ren vcc_b 0 brka brkb lobar_bias_loop
+xdut iref en band0 band1 band2 vbb vgb vcas voff hold rep ren vcc_b 0 brka brkb lobar_bias_loop
 
 * injection
 vinj brkb brka dc 0 ac 1

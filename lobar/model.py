@@ -196,7 +196,7 @@ vb1 band1 0 0
 vb2 band2 0 0
 voff voffx 0 {voff}
 roff voffx voff 1k
-xtune basep basen vtunep vtunen band0 band1 band2 voff 0 lobar_tune
+xtune basep basen vtunep vtunen band0 band1 band2 voff 0 0 lobar_tune
 
 .control
 {steps}

@@ -129,7 +129,7 @@ def test_missing_table_is_refused(tmp_path):
 
 
 CELL = """* cells
-.subckt lobar_bias iref en band0 band1 band2 vbb vgb vcas voff ilegp ilegn vcc gnd
+.subckt lobar_bias iref en band0 band1 band2 vbb vgb vcas voff hold ilegp ilegn vcc gnd
 xqls vccsw iref gls gnd npn13G2 Nx=1
 xmfb sinkb gls vbb vbb sg13_lv_pmos w=20u l=0.13u ng=4 ; shunt
 .ends lobar_bias
