@@ -91,12 +91,12 @@ xrkp kp gnd gnd rhigh w=0.5u l=18u ; about 48k, holds pg low for about 1.5 ns at
 xmkp pg kp gnd gnd sg13_lv_nmos w=4u l=0.13u ; holds vccsw - pg below 0.95 v, far inside the lv gate rating
 
 * varactor anode hold
-* the vccsw edge lifts hold, whose switches in lobar_var pull the varactor anodes
-* towards ground while vbb charges the base nodes; without them the coupling caps
-* carried the anodes above their cathodes and the forward biased junctions held
-* off the start at vtune 0 v until the anodes had decayed through 2.5 kohm
-xchold vccsw hold cap_cmim w=10u l=10u ; 150 ff, about 1.3 v on hold at the edge
-xrhold hold gnd gnd rhigh w=0.5u l=4.4u ; about 12k, hold under a vbe some 1.5 ns after the edge
-xmclamp hold gnd gnd gnd sg13_lv_nmos w=1u l=0.13u ; drain diode catches the negative edge at disable
+* while vbb rises, hold follows it through xchold and saturates the npn on each varactor
+* anode in lobar_var, so the coupling caps do not carry the anodes above their cathodes.
+* forward biased at enable, the junctions held off the start at vtune 0 v until the
+* anodes had decayed through their 2.5 kohm bias resistors
+xchold vbb hold cap_cmim w=13u l=13u ; 254 ff, about 1.3 v on hold at the end of the vbb rise
+xrhold hold gnd gnd rhigh w=0.5u l=4.4u ; about 12k, hold falls under a vbe 1 to 2 ns after vbb settles
+xmclamp hold gnd gnd gnd sg13_lv_nmos w=1u l=0.13u ; drain diode catches the negative edge when vbb falls at disable
 
 .ends lobar_bias

@@ -22,9 +22,9 @@ xbiasn anoden vtunen gnd rppd w=0.5u l=4.5u $ 2.5 kohm, q near 130 from this loa
 
 * anode hold
 xholdp anodep holdbp gnd gnd npn13G2 Nx=1 selft=0 $ saturates on hold and keeps the anode below its cathode while the base steps up, 3 fF on the anode when off
-xrholdp hold holdbp gnd rhigh w=0.5u l=3.7u $ about 10 kohm, 40 to 60 ua of base current for the 3 ma that the coupling cap passes
+xrholdp hold holdbp gnd rhigh w=0.5u l=1.8u $ about 5.6 kohm, up to 80 ua of base current at -40 c, where the vbe is highest
 xholdn anoden holdbn gnd gnd npn13G2 Nx=1 selft=0 $ as xholdp
-xrholdn hold holdbn gnd rhigh w=0.5u l=3.7u $ as xrholdp
+xrholdn hold holdbn gnd rhigh w=0.5u l=1.8u $ as xrholdp
 
 * no dummies: the p and n halves are mirror images, so each junction sees the same neighbours as its partner
 
