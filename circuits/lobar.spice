@@ -11,8 +11,8 @@ xrdamp vbb vbbt gnd rsil w=4u l=10u ; about 20 ohm, a few mv of base-current dro
 * vcas decoupled in the buffer
 
 * tank
-xlbp vbbt padp inductor l=10.11p ; puts 76 to 77 ghz inside band 1 at tt with the extracted cells and their straps
-xlbn vbbt padn inductor l=10.11p ; as xlbp
+xlbp vbbt padp inductor l=10.02p ; puts 76 to 77 ghz inside band 2 at tt with the extracted cells, their straps and the anode hold switches
+xlbn vbbt padn inductor l=10.02p ; as xlbp
 xcore basep basen colp coln emitp emitn rep ren retp retn gnd lobar_core
 xtune padp padn vtunep vtunen band0 band1 band2 voff hold gnd lobar_tune
 xdvtp vtunep gnd cap_cmim w=20u l=20u ; 600 ff, ac ground for the varactor cathodes

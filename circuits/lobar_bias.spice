@@ -34,7 +34,7 @@ xmpg pg pg vccsw vccsw sg13_lv_pmos w=40u l=0.5u ng=8 ; pg sits at 0.88 to 1.16 
 
 * buffer gate bias
 xmgo vgb pg vccsw vccsw sg13_lv_pmos w=42.8u l=0.5u ng=8 ; 0.4 ma, charges the buffer gate network in about 1.5 ns
-xmgd vgb vgb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ; 1/20 of the 40 um buffer device at 0.4 ma
+xmgd vgb vgb gnd gnd sg13_lv_nmos w=1.8u l=0.13u ng=1 ; 1/22 of the 40 um buffer device at 0.4 ma, 0.2 db more output where ss transistors leave the upper bands weakest
 
 * cascode base reference
 * qc keeps its b-c junction forward biased by 0.35 to 0.5 v. a shift that lifts
@@ -98,5 +98,26 @@ xmkp pg kp gnd gnd sg13_lv_nmos w=4u l=0.13u ; holds vccsw - pg below 0.95 v, fa
 xchold vbb hold cap_cmim w=13u l=13u ; 254 ff, about 1.3 v on hold at the end of the vbb rise
 xrhold hold gnd gnd rhigh w=0.5u l=4.4u ; about 12k, hold falls under a vbe 1 to 2 ns after vbb settles
 xmclamp hold gnd gnd gnd sg13_lv_nmos w=1u l=0.13u ; drain diode catches the negative edge when vbb falls at disable
+
+* hot compensation
+* rsil's tempco lifts vbb towards the supply at 125 c, where the b-c junction of the core
+* then nears forward bias at the swing peaks (pushing) while the core's gain falls. above
+* about 90 c a vbe-multiplier threshold on vbb, near 2.2 vbe, conducts: three times its
+* current is taken out of rref, which holds vbb down, and 90 times it enters each core
+* emitter node behind its choke, which restores the r_e current. it is off below about 60 c
+xqh1 ph vbb eh gnd npn13G2 Nx=1 selft=0 ; follower into the threshold, no current while cool
+xrh eh th gnd rppd w=1u l=1.7u ; about 500 ohm, softens the threshold to 2 kohm per ua-decade
+xqh2 th tb gnd gnd npn13G2 Nx=1 selft=0 ; vbe multiplier, with xqh1 10 ua at vbb 1.34 v at 125 c and 1.62 v at 27 c
+xra th tb gnd rhigh w=0.5u l=37u ; about 100k, ratio with xrb sets the 2.2 vbe
+xrb tb gnd gnd rhigh w=0.5u l=167u ; about 455k, under 2 ua through the divider
+xmph ph ph vccsw vccsw sg13_lv_pmos w=4u l=0.5u ng=1 ; mirror input
+xrph vccsw ph gnd rhigh w=0.5u l=73u ; about 200k, carries the divider's current so the copies stay off while cool
+xmpc nh ph vccsw vccsw sg13_lv_pmos w=4u l=0.5u ng=1 ; copy for the nmos outputs
+xmnh nh nh gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ; output reference
+xmhr eref nh gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1 ; 3x out of rref, 0.13 v off vbb at tt, 125 c and 1.71 v
+xmhp ilegp nh gnd gnd sg13_lv_nmos w=90u l=0.13u ng=45 ; 90x into the emitter node, about 2 ma at tt, 125 c
+xmhn ilegn nh gnd gnd sg13_lv_nmos w=90u l=0.13u ng=45 ; as xmhp
+xmpv vgb ph vccsw vccsw sg13_lv_pmos w=32u l=0.5u ng=4 ; 8x into the buffer gate reference, output power at 125 c and 1.71 v
+xmsh ph enb gnd gnd sg13_hv_nmos w=1u l=0.45u ; only leakage to hold
 
 .ends lobar_bias
