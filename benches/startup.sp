@@ -31,7 +31,9 @@ itank 0 xdut.basep dc 0 trrandom(2 5p 0 12u 0)
 .save v(outp) v(outn) v(vccs) i(vvcc) v(xdut.colp) v(xdut.coln) v(xdut.emitp) v(xdut.emitn) v(xdut.xbuffer.dp) v(xdut.xbuffer.dn) v(xdut.basep) v(xdut.basen) v(xdut.rep)
 
 .control
-tran 0.5p 14n 0 0.5p
+* a 0.25 ps step: at 0.5 ps the step stalled while the reference hbts of the bias
+* saturate for a moment after enable (ff transistors against wcs passives)
+tran 0.25p 14n 0 0.25p
 
 * gear fallback
 * the kit's devices can stall the trapezoidal step at a corner's initial point,
@@ -50,7 +52,7 @@ if $complete eq 0
   echo "trapezoidal run stopped short, repeated with gear"
   option method=gear reltol=1e-4
   destroy all
-  tran 0.5p 14n 0 0.5p
+  tran 0.25p 14n 0 0.25p
 end
 set wr_singlescale
 set wr_vecnames

@@ -7,7 +7,7 @@ import numpy as np
 
 from .measure import (MeasureError, NotSettled, cycle_amplitudes, frequency, fundamental, period_spread_pct,
                       power_dbm, read_waves, settle_time, step_corrected)
-from .runner import NODES, STEP_S, swings
+from .runner import NODES, swings
 
 ENABLE_S = 0.2e-9
 # the self-heating and the varactor anodes settle late: at tt the amplitude still fell by 0.8% over
@@ -15,6 +15,8 @@ ENABLE_S = 0.2e-9
 FINAL_START_S = 12e-9
 FINAL_STOP_S = 14e-9
 GEAR_NOTE = "repeated with gear"
+# the trapezoidal step of benches/startup.sp
+STEP_S = 0.25e-12
 CONDUCTING_SHARE = 0.1
 # the specification's start-up limit. An output still growing when the final window opens is
 # printed with the time its start-up is known to exceed, which lies past this limit

@@ -132,11 +132,13 @@ def test_startup_figures_of_synthetic_output(tmp_path):
 
 
 def test_trapezoidal_startup_frequency_is_corrected(tmp_path):
-    time = uneven_grid(startup.FINAL_STOP_S, step=0.5e-12)
+    time = uneven_grid(startup.FINAL_STOP_S, step=0.25e-12)
     half = 0.1 * np.sin(2 * np.pi * FREQ * time)
     write_table(tmp_path / "startup.txt", time, 1.5 + half, 1.5 - half)
     values = startup.figures(tmp_path / "startup.txt")
-    assert values["freq_ghz"] == pytest.approx(measure.step_corrected(FREQ, 0.5e-12) / 1e9, rel=1e-4)
+    # the deck's 0.25 ps step reads 77 GHz 0.12% low
+    assert values["freq_ghz"] == pytest.approx(77.0 * 1.0012, rel=2e-4)
+    assert values["freq_ghz"] == pytest.approx(measure.step_corrected(FREQ, 0.25e-12) / 1e9, rel=1e-4)
     assert values["freq_read_ghz"] == pytest.approx(77.0, rel=1e-4)
 
 
