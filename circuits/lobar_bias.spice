@@ -17,7 +17,7 @@ xrref eref gnd gnd rsil w=0.5u l=88.3u ; about 1.26 kohm, sets vbb near 1.45 v a
 * xqls and xqkick take their collectors from vcc. on vccsw the iref pin rose
 * 0.7 to 0.9 v above the header's output during start-up and hard-saturated both.
 xqls vcc iref gls gnd npn13G2 Nx=1 ; level shift
-xrls gls gnd gnd rhigh w=0.5u l=12u ; about 30k, 25 ua in the shift follower
+xrls gls gnd gnd rhigh w=0.5u l=6u ; about 20k, 30 to 45 ua, so gls follows iref down after the kick; at 39k it discharged the shunt's gate too slowly and vbb rang
 xmfb sinkb gls vbb vbb sg13_lv_pmos w=20u l=0.13u ng=4 ; shunt follower on vbb, narrow for a larger vsg that keeps iref low
 xqsb sinkb sinkb gnd gnd npn13G2 Nx=1 ; lifts the follower drain
 xmup vbb pg vccsw vccsw sg13_lv_pmos w=45u l=0.5u ng=9 ; 0.42 ma, about three times the base current of the oscillating core
@@ -25,7 +25,8 @@ xmup vbb pg vccsw vccsw sg13_lv_pmos w=45u l=0.5u ng=9 ; 0.42 ma, about three ti
 * base nodes with beta times iref. once qref takes the current the pin falls
 * to about 0.15 v above vbb and the follower is off.
 xqkick vcc iref vbb gnd npn13G2 Nx=1 selft=0 ; startup, no self-heating in a device that idles at zero current
-xciref iref gnd cap_cmim w=8.16u l=8.16u ; 100 ff, dominant pole of the vbb loop (-8 deg without it, 53 deg with it), 200 ff kept iref high for longer after the kick
+xciref izer gnd cap_cmim w=8.16u l=8.16u ; 100 ff, dominant pole of the vbb loop (-8 deg without it), 200 ff kept iref high for longer after the kick
+xrzer iref izer gnd rppd w=1u l=7.5u ; about 2 kohm, a zero near 0.8 ghz: 85 to 93 deg of margin, 52 to 57 without it
 
 * derived current
 xqx pg vbb ex gnd npn13G2 Nx=1 ; 0.4 ma copy of iref, charges the mirror gates in about 1.5 ns

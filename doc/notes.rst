@@ -641,3 +641,111 @@ holds this figure at 1.6 V and stays in signoff/pending. The junction sees that 
 with its base held by L_B and the VBB decoupling, which is between the open-base and the open-emitter
 breakdown, but the specification's figure is the peak VCE, so the row stands as missed. A soft start of
 the core's collector supply or a pre-charged emitter would remove it.
+
+Varactor anodes forward biased at enable
+----------------------------------------
+
+At Vtune = 0 V and 125 C the whole circuit started late: at tt, 125 C and 1.71 V band codes 0 and 7
+took 6.59 and 6.75 ns (``make crossings``, runs/crossings/startup.txt of commit ffd6b92). VBB and the
+base nodes are up about 2 ns after EN, and the varactor anodes, coupled to the bases through 1.36 pF,
+were carried up with them to about 1.57 V while the cathodes sat near 0.95 V on VTUNEP. The B-C
+junctions were forward biased and loaded the tank until the anodes had come down through their
+2.5 kohm bias resistors, and the hot junction conducts at a lower voltage, so the start moved out with
+temperature. At Vtune = VCC the same kick leaves the junctions reverse biased.
+
+Each anode now has an npn13G2 to ground in lobar_var (the anode hold), whose base is fed through
+5.6 kohm from the hold node. The hold node follows the rise of VBB through 254 fF into 12 kohm, so the
+two switches saturate while the base nodes charge and let go 1 to 2 ns after VBB settles; the anodes
+then return to VTUNEN through their bias resistors from below, with the junctions reverse biased. A
+first version fed the hold from the switched-supply edge. It pulled the anodes down before VBB rose,
+VBB then overshot, and the reference HBT saturated, which stopped the startup deck at ff, -40 C,
+1.89 V and at ff transistors against wcs passives. Driven from VBB, tt, 125 C and 1.71 V starts in
+3.15 ns at code 0 and 3.38 ns at code 7 (runs/crossings/startup.txt of commit df00aec). Each switch
+adds about 3 fF to its anode when off, which L_B (10.02 pH) takes back, and the tuning change at
+slow_cold fell to 5.66% on the extracted tune (row tune_change, listed in signoff/pending).
+
+Start-up at ss and 125 C
+------------------------
+
+With wcs passives at 125 C the rsil reference lifts V_E and VBB, and the core has little gain over the
+tank loss. In the crossings run of commit df00aec, ss, 125 C, 1.71 V takes 6.89 ns at band 4 and
+VCC/2 and 6.55 ns at code 0 with Vtune 0 V, and code 7 with Vtune 0 V has not settled when the
+window opens (13.79 ns); at 1.89 V the figures are 5.01 and 5.16 ns, and code 7 again does not settle.
+With an ideal anode hold and an ideal 4 mA more in each emitter leg at the present VBB, the same
+netlist started in 3.9, 3.2 and 4.4 ns at 1.71 V, so the core current at that corner, not the anodes
+alone, sets the start. Three changes were run on copies of the netlist with the drawn cells, the
+last in the crossings run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ss, 125 C, 1.71 V: band 4, code 0, code 7 (Vtune 0 V)
+     - cost elsewhere
+   * - none (commit ffd6b92, before the anode hold)
+     - 8.66, 12.85, 13.71 ns (code 7 not settled)
+     -
+   * - a knee of two VBEs from VBB through 2 kohm that takes current out of R_ref and puts twice it,
+       times 96, into each emitter leg
+     - 5.48, 5.76, 10.57 ns
+     - peak VCE 1.579 V at fast_hot; 0.956 GHz/V pushing at tt, 125 C, 1.71 V
+   * - the same knee as a VBE multiplier, 100 times into the legs
+     - 7.0, 7.2, 10.0 ns
+     - 1.04 GHz/V pushing at tt, 125 C, 1.71 V
+   * - the hot compensation below, three times into R_ref and 90 times into each leg (kept)
+     - 6.89, 6.55 ns, code 7 not settled
+     - none; pushing 0.728 GHz/V at tt, 125 C, 1.71 V
+
+The circuit keeps the hot compensation below ("Pushing at 125 C and 1.71 V"), which holds pushing
+with margin, and the start-up rows at ss and 125 C stay in signoff/pending with these figures. A
+larger core current at that one corner would raise the swing and the peak VCE at ff, -40 C, which is
+already the highest; amplitude control of the core current is the change that would serve both ends.
+
+Pushing at 125 C and 1.71 V
+---------------------------
+
+At tt, 125 C and 1.71 V band 0 reaches 76.5 GHz near Vtune = 1.35 V, and the pushing there was
+1.057 GHz/V at -2.84 dBm (``make crossings``, runs/crossings/midtune.txt of commit 274af65). The rsil
+reference lifts VBB to about 1.55 V at 125 C, so at 1.71 V the core's collector sits only about
+0.16 V above its base, and the swing peaks bring the B-C junction near forward bias. Holding the bias
+and buffer supplies fixed while VCC moved left the pushing unchanged, so it comes through the core's
+collector alone. Above about 90 C a VBE multiplier on VBB now conducts: three times its current is
+taken out of R_ref, which holds VBB about 0.13 V lower at tt, 125 C, 1.71 V, and 90 times it enters
+each core emitter node behind its choke, which keeps the core current; a copy adds to the buffer's
+gate reference. It is off below about 60 C. Pushing there fell to 0.728 GHz/V at -1.89 dBm (runs of
+commit df00aec). Without the emitter legs the pushing fell to 0.55 GHz/V but the output power to
+-6.6 dBm; a separate mirror for the R_ref current gave 0.74 GHz/V and cost start-up (6.05 ns at
+tt, 125 C, 1.71 V).
+
+Startup deck stopped at the 0.5 ps step
+---------------------------------------
+
+With the anode hold and the hot compensation, the trapezoidal step stalled at ff transistors against
+wcs passives while the reference HBTs saturate for a moment after enable, and the gear repeat that
+completed the run left the error in its log, which voids the run. The startup deck now steps at
+0.25 ps, and its post script corrects the frequency for that step.
+
+VBB ringing after the start-up kick
+-----------------------------------
+
+With the anode hold, ss transistors with wcs passives at -40 C and 1.89 V on the 1.08 V logic rail
+started in 5.07 ns at band 4 and VCC/2 and in 5.81 ns at codes 0 and 7 with Vtune 0 V (``make
+crossings``, runs/crossings/startup.txt of commit 8481ba8). The output grew from about 2.4 ns after
+EN, overshot to 140% of its final amplitude at 4.4 ns and sagged to 83% at 5.6 ns, following VBB,
+which overshot to 1.62 V and sagged to 1.31 V against its final 1.45 V. While VBB rises the IREF pin
+stands a VBE above it (2.5 V at that corner) to drive the start-up follower, and the shunt follower's
+gate, a VBE below the pin, holds the shunt off. Once VBB arrives the pin comes down only as fast as
+the reference's small excess current discharges it, and the shunt's gate then followed through the
+39 kohm load of the shift follower, about 1 ns late; the pull-up meanwhile carried VBB past its
+level, and the late shunt then pulled it below. The hold, which makes VBB charge the coupling
+capacitors as well, moved this sag from about 4.1 ns to past 5 ns. With the hold node grounded the
+same corner took 4.79 ns.
+
+The IREF capacitor now sits behind 2 kohm of rppd, a zero near 0.8 GHz that lifts the VBB loop's
+phase margin from 52 to 57 degrees to 85 to 93 degrees (``loopgain``), and the shift follower's load
+is 20 kohm, which adds about 30 uA (``bias``: 1.96 mA at fast_hot against 2 mA). On copies of the
+netlist either change alone removed the sag; a 60 um shunt follower made it worse (7.20 ns), because
+its larger gate discharged more slowly still, and a 100 fF IREF capacitor halved, a weaker pull-up or
+a weaker hold pulse helped little. Start-up at that corner is now 3.12 ns at band 4 and 2.89 and 3.68
+ns at codes 0 and 7, and ff, -40 C, 1.89 V fell from 3.15 to 1.58 ns (runs/crossings/startup.txt);
+tt, 125 C, 1.71 V stays at 3.10 and 3.31 ns.
