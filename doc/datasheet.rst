@@ -53,8 +53,8 @@ Pins
      - ground and substrate
    * - IREF
      - input
-     - 0.5 mA into the pin
-     - reference current
+     - 0.5 mA into the pin, from a source that can drive the pin above VCC during enable
+     - reference current; fed from the VCC rail, the VCO fails to start within 5 ns
    * - EN
      - input
      - 1.2 V CMOS
@@ -85,7 +85,12 @@ Operating conditions
    * - junction temperature
      - -40 to 125 C
    * - reference current
-     - 0.5 mA
+     - 0.5 mA into IREF, from a source that can drive the pin above VCC during enable: the pin runs at
+       1.48 to 1.57 V and peaks at 1.83 V at tt, 2.16 V at slow_cold and 1.59 V at fast_hot (``bias``,
+       whole run of commit f791835). Fed from the VCC rail the VCO fails to start within 5 ns: with
+       IREF from a 1:1 sg13_hv_pmos mirror (40 um / 0.45 um) on VCC in place of the bench source, the
+       startup decks of that run, rerun once by hand at band 4 and Vtune = VCC/2, had not settled when
+       the window opened at 12 ns at tt and slow_cold and took 9.2 ns at fast_hot
    * - logic high on EN and BAND
      - 1.08 to 1.32 V
    * - tuning voltage Vtune
@@ -104,8 +109,9 @@ whole circuit with the drawn cells from their extraction and their wiring straps
 buffer as schematics. Model figures are estimates of the Python model (lobar/model.py), whose parameters come
 from block runs at the same corner. Phase noise is Leeson's estimate from the tank's loaded Q and the
 .noise run of the circuit at its operating point, because ngspice has no periodic noise analysis and
-its devices are silent in transient. The transient benches integrate with a 0.5 ps step, which reads
-every frequency about 0.5% low, and correct each frequency by tan(pi f h) / (pi h); the sweep checks
+its devices are silent in transient. The sweep and mid-tune benches integrate with a 0.5 ps step, which
+reads every frequency about 0.5% low, and the startup bench with 0.25 ps; each corrects its frequency
+by tan(pi f h) / (pi h) with its own step h; the sweep checks
 the corrected figure against a 0.125 ps run at every corner (design notes, "Frequency read with the
 transient step's error").
 The specification's limits and the figures that miss them are listed in README.md and

@@ -28,7 +28,8 @@ Blocks
    * - lobar_var
      - circuits/lobar_var.spice
      - 6 npn13G2 Nx=10 B-C varactors per side behind a 1.36 pF coupling capacitor (37 um x 24.5 um),
-       2.5 kohm anode bias; drawn
+       2.5 kohm anode bias, and an npn13G2 Nx=1 on each anode that holds it low during enable (the
+       anode hold); drawn
    * - lobar_bank_unit, lobar_bank_level
      - circuits/lobar_bank_unit.spice, circuits/lobar_bank_level.spice
      - one bank unit (5.2 fF cap_cmim on each side of a 2.3 um sg13_lv_nmos, rhigh pulls), and the three
@@ -44,14 +45,15 @@ Blocks
      - circuits/lobar_bias.spice
      - HBT reference from IREF with a level-shifted PMOS shunt follower on VBB, start-up followers,
        PMOS mirror for VGB and VCAS, the bank's off level VOFF, code-weighted NMOS core-current legs,
-       resistor-load enable inverter and hv NMOS pull-downs
+       the anode hold's drive, the hot compensation, resistor-load enable inverter and hv NMOS
+       pull-downs
    * - lobar_buffer
      - circuits/lobar_buffer.spice
      - sg13_lv_nmos 40 um / 0.13 um common source and npn13G2 Nx=4 common base per side, 216 fF input
        coupling, 2 kohm gate bias resistors, 216 fF on VCAS
    * - lobar
      - circuits/lobar.spice
-     - L_B 10.15 pH, L_EE 300 pH, L_C 13 pH, gate 35 pH, source 20 pH and load 250 pH inductors, the
+     - L_B 10.02 pH, L_EE 300 pH, L_C 13 pH, gate 35 pH, source 20 pH and load 250 pH inductors, the
        20 ohm in-phase damping resistor, decoupling, the straps of the core's port paths and of the C_E
        return, and wire loads for the undrawn reach between the drawn cells, the inductors and the pins
    * - strap
@@ -77,8 +79,9 @@ Ports
      - 0 V
      - ground and substrate
    * - IREF
-     - 0.5 mA into the pin
-     - reference current
+     - 0.5 mA into the pin, from a source that can drive the pin above VCC during enable
+     - reference current; the pin runs near VBB + 0.1 V and rises above VCC while VBB charges (Bias
+       and enable). Fed from the VCC rail the VCO fails to start within 5 ns
    * - EN
      - 1.2 V CMOS
      - enable; low turns every branch off
@@ -140,11 +143,16 @@ VCE allows.
 Tuning
 ------
 
-Each side has six varactors behind a 30 um cap_cmim, each a B-C junction of npn13G2 Nx=10 with its
+Each side has six varactors behind a 1.36 pF cap_cmim, each a B-C junction of npn13G2 Nx=10 with its
 emitter tied to its base. The cathodes sit on VTUNEP and the anodes are biased from VTUNEN through
-2.5 kohm of rppd, so every junction is reverse biased by exactly Vtune. On the extracted tune the
-branch is 110 fF per side at 0 V and falls by 9.2% at 1.8 V at tt, 8.2% at slow_cold and 11.6% at
-fast_hot (``tune_cv``; 10.2% at tt on the schematic). The bank has 2, 4 and 8 equal units for BAND0, BAND1 and BAND2. Each unit is a 5.2 fF
+2.5 kohm of rppd, so every junction is reverse biased by exactly Vtune. When the base nodes rise at
+enable the coupling capacitors would carry the anodes up with them, above their cathodes at low
+Vtune, and the forward-biased junctions would load the tank until the anodes came back down. An
+npn13G2 Nx=1 on each anode, saturated from the hold node of the bias while VBB rises, keeps the
+anodes low, and they return to VTUNEN from below through their bias resistors once it lets go (Design
+notes, "Varactor anodes forward biased at enable"). On the extracted tune the
+branch capacitance falls from 0 V to VCC by 9.54% at tt, 8.39% at slow_cold and 12.72% at fast_hot
+(``tune_cv``, whole run of commit f791835). The bank has 2, 4 and 8 equal units for BAND0, BAND1 and BAND2. Each unit is a 5.2 fF
 cap_cmim on either side of a 2.3 um sg13_lv_nmos in two fingers, with rhigh pull resistors from its
 switch nodes to a level node of its bit. The subcircuit parameters unit_side and unit_width set the unit,
 and the width follows the cap area, so Q_on and the on/off ratio hold while the step moves. An off bit's
@@ -197,10 +205,10 @@ Band code 0 is the highest band. Each band is measured over seven tuning points 
 every point from its own EN-high operating point (``sweep``, extracted core and tune). The band edges
 at every corner are the first table of the datasheet (doc/datasheet.rst), generated from the whole run.
 
-The bands span 74.55 to 77.83 GHz (4.4%) at tt and overlap by at least 0.60 GHz at every corner, but
-after extraction most bands are narrower than the 1 GHz window, so the window lies inside one band at
-no corner (coverage margin -0.01 GHz at tt, -1.69 GHz at slow_cold and -1.05 GHz at fast_hot, in the
-whole run of commit a712fd3). The schematic with estimated wiring spanned 7.7% at tt. The corners move
+The bands span 74.97 to 77.61 GHz (3.5%) at tt and overlap by at least 0.64 GHz at every corner, but
+after extraction most bands are narrower than the 1 GHz window, so the window lies inside one band only
+at tt (coverage margin +0.01 GHz at tt, -1.89 GHz at slow_cold and -1.43 GHz at fast_hot, in the
+whole run of commit f791835). The schematic with estimated wiring spanned 7.7% at tt. The corners move
 the bands by about -3% and +3.4%. Widening the span costs start-up margin at code 7 (Design notes), and
 the tune's extracted anode wiring takes about a quarter of the varactor's change.
 
@@ -210,7 +218,7 @@ Bias and enable
 IREF flows into an npn13G2 reference whose emitter resistor is rsil of the same family as R_E. A PMOS
 shunt follower holds VBB. An npn follower shifts the IREF pin down by a VBE before the follower's gate,
 so the pin settles 0.10 to 0.15 V above VBB and the reference keeps its B-C junction reverse biased.
-100 fF on IREF is the VBB loop's dominant pole. A 0.42 mA PMOS pull-up supplies the core's base
+100 fF on IREF behind 2 kohm is the VBB loop's dominant pole with a zero near 0.8 GHz. A 0.42 mA PMOS pull-up supplies the core's base
 current while it oscillates. While VBB is low the IREF pin rises and an npn follower from the pin
 charges the base nodes. The level-shift and start-up followers take their collectors from VCC,
 because the switched supply rises late and droops under the start-up pulse. While EN is low a 16 um
@@ -222,6 +230,24 @@ the mirror and the hv NMOS pull-downs on every bias node, so no lv gate sees the
 header turns on, its edge couples through 24 fF into a small NMOS that pulls the PMOS mirror gates
 down for about 1.5 ns, so VBB, VGB and VCAS charge at several times their static currents. The
 pulse draws no static current.
+
+While VBB rises after enable the IREF pin stands about a VBE above it (it peaks at 2.16 V at slow_cold in ``bias``), and the shunt
+follower's gate a VBE lower, so the shunt is off. When VBB arrives the pin falls back to about 0.1 V
+above VBB and the gate must follow it down through the shift follower's 20 kohm load; with 39 kohm
+the gate lagged, the shunt turned on late, and VBB overshot and then sagged below its final level,
+which took the oscillation's amplitude with it (Design notes, "VBB ringing after the start-up kick").
+The 2 kohm zero and the 20 kohm load let VBB settle without an undershoot.
+
+The same rise drives the anode hold: VBB's edge couples through 254 fF into the hold node, which
+discharges through 12 kohm, and the hold node feeds the switch bases in lobar_var through 5.6 kohm
+each. A small NMOS drain diode catches the negative edge when VBB falls at disable.
+
+Above about 90 C a hot compensation conducts: a follower from VBB into a VBE multiplier set near
+2.2 VBE feeds a PMOS mirror whose NMOS copy takes three times its current out of R_ref, which holds
+VBB down, and puts 90 times it into each core emitter node behind its choke, which holds the core
+current. At tt, 125 C and 1.71 V VBB sits 0.13 V lower with it, and the core's collector keeps its
+B-C junction out of forward bias at the swing peaks (Design notes, "Pushing at 125 C and 1.71 V").
+Below about 60 C it carries no current.
 
 A 0.1 mA copy feeds an NMOS diode that mirrors into three legs per side of one, two and four units,
 each behind a series NMOS gated by its band pin. The legs sink current at the node between each
@@ -336,7 +362,7 @@ is 11.45 pH, to the outermost varactor column, against the 1.5 pH that the plan 
 Verification
 ------------
 
-Every bench is listed in signoff/lobar.toml and runs at tt, slow_cold and fast_hot, with
+Every bench is listed in signoff/lobar.toml and runs at tt, slow_cold and fast_hot, with the bias and buffer as schematics
 and the drawn leaf cells from their extracted netlists with the straps of their paths. Every
 transient frequency is corrected for the trapezoidal step (Design notes, "Frequency read with the
 transient step's error"). The whole-circuit benches are:
@@ -393,64 +419,42 @@ two 0.3 ns windows. Points of the extracted circuit reach their full swing withi
 kick.
 
 Two longer runs are make targets outside CI, with their printed results under runs/: ``make
-crossings`` runs startup and sweep at six corners that the three leave out (ss at -40 C and 1.89 V
-with bcs resistors, ff at 125 C and 1.71 V, ss at 125 C and 1.71 V, ff at -40 C and 1.89 V, and ss or
-ff transistors against the opposite passives), and ``make sweep-mismatch`` runs the sweep on ten
-fixed seeds at tt.
+crossings`` runs startup, midtune and sweep at the thirteen corners of runs/crossings.toml, which with
+tt, slow_cold and fast_hot cover every crossing of 1.71 and 1.89 V with -40 and 125 C for tt, ss and
+ff transistors (ss with wcs and ff with bcs passives, on the logic rail of its process, ff at 1.71 V
+on the slow one), and add ss, -40 C, 1.89 V with bcs resistors and ss or ff transistors against the
+opposite passives at 27 C. ``make sweep-mismatch`` runs the sweep on ten fixed seeds at tt.
 
-The sweep on ten seeds at tt (runs/sweep_mismatch.txt, with the redrawn tune and the 1.0 ns kicked
-points) keeps every band oscillating, with a peak VCE of 1.38 to 1.46 V, a forward B-C voltage of 0.08
-to 0.16 V, a swing spread of 7.4 to 10.2% and an overlap of 0.57 to 0.65 GHz. Its coverage margin is
--0.17 to +0.002 GHz.
+The record (runs/crossings, drawn leaf cells with their straps) was made at commit f791835 with the
+present decks. Start-up at band 4 and VCC/2 takes 1.58 to 3.13 ns, and at codes 0 and 7 with Vtune
+0 V 1.52 to 4.15 ns, at eleven of the thirteen corners. At ss transistors with wcs passives and 125 C
+the core has too little gain: 6.86 ns at 1.71 V and 5.01 ns at 1.89 V at band 4, 6.50 and 5.14 ns
+at code 0, and code 7 at Vtune 0 V has not settled by the end of the 14 ns run at either supply
+(signoff/pending; Design notes, "Start-up at ss and 125 C"). A band reaches 76.5 GHz at six of the
+corners, where the pushing is 0.36 to 0.73 GHz/V and the mid-tune output power -2.36 to 2.50 dBm; the
+largest pushing is at tt and 125 C (0.735 GHz/V at 1.71 V, 0.726 at 1.89 V).
 
-The crossings were run once on the extracted core and tune (runs/crossings), with a 9 ns startup deck measured from 7 to 9 ns. Start-up takes 1.74 to
-4.38 ns at five of them. At ss, 125 C and 1.71 V the oscillation grows only after about 5 ns and
-reaches 0.18 V peak at the output, and the sweep there stops at its first operating point, because
-VBB rises above the switched supply (Design notes, "Start-up deck stopped on the IREF level-shift
-follower"). Every band oscillates at every other crossing. The misses, all listed in signoff/pending:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Peak VCE
-     - Forward B-C
-     - Least overlap
-     - Coverage margin
-   * - ss, -40 C, 1.89 V, bcs resistors
-     - 1.602 V
-     - 0 V
-     - 0.48 GHz
-     - -1.50 GHz
-   * - ff, 125 C, 1.71 V
-     - 1.38 V
-     - 0.26 V
-     - 0.93 GHz
-     - -1.42 GHz
-   * - ff, -40 C, 1.89 V
-     - 1.74 V
-     - 0.14 V
-     - 0.48 GHz
-     - -2.04 GHz
-   * - ss transistors, bcs passives
-     - 1.45 V
-     - 0 V
-     - 0.74 GHz
-     - -0.06 GHz
-   * - ff transistors, wcs passives
-     - 1.45 V
-     - 0.29 V
-     - 0.51 GHz
-     - -0.21 GHz
+The sweep keeps every band oscillating at every tuning point at eleven corners; at ss transistors
+with wcs passives and 125 C only one band does, at both supplies. No band covers 76 to 77 GHz at any
+of them, for the coverage reason of the three corners: the margin is -0.02 GHz with ss transistors
+against bcs passives, -0.09 to -0.27 GHz at tt at -40 and 125 C, -0.15 GHz with ff transistors
+against wcs passives and -1.74 to -3.46 GHz at the ss and ff crossings. The peak VCE is 1.673 V at
+ff, -40 C, 1.89 V and 1.604 V at ss, -40 C, 1.89 V with bcs resistors, where V_E is lowest, and 1.32
+to 1.57 V elsewhere. The least overlap is 0.51 GHz, the largest forward B-C voltage 0.18 V (ff
+transistors against wcs passives), and the swing spread reaches 39.9% at ss, -40 C, 1.89 V with bcs
+resistors and 32.7% at tt, 125 C, 1.89 V. The misses are listed in signoff/pending. The ten-seed
+sweep's record (runs/sweep_mismatch.txt) predates the anode hold and the bias changes and was not
+rerun (signoff/pending).
 
 CPU budget
 ----------
 
 A sweep point of 1.0 ns costs about 9 s of one core on the drawn leaf cells with their straps, so the
-sweep takes about 9 CPU-minutes per corner and runs four points at a time. A 14 ns startup run costs
-about 2.4 CPU-minutes, and the model bench about 3.3 CPU-minutes per corner. The whole run of
-``.ci/run`` from a fresh clone of commit a111b07 took 14.7 minutes on 8 cores, 96 CPU-minutes of
-simulation (startup 45, sweep 28, model 10, midtune 7), of which the spec stage took 11.6 minutes and
-the two planted faults, which run one after the other, 2.5 minutes. ``.ci/run`` prints the CPU time of every bench after the
-run (``python3 -m lobar.cputime build/signoff/lobar``; the times grow when more runs share the cores
-than there are cores), and no single ngspice run comes near the 15-minute limit.
+sweep takes about 9 to 14 CPU-minutes per corner and runs four points at a time. A 14 ns startup run at
+the 0.25 ps step costs about 3.5 to 4 CPU-minutes when it has a core to itself, and the model bench
+about 4.6 CPU-minutes per corner. The whole run of commit f791835 counted 186 CPU-minutes of simulation
+(startup 112, sweep 40, model 14, midtune 11; ``python3 -m lobar.cputime build/signoff/lobar``), but
+the crossings runs shared the 8 cores for its first 8 minutes, so these times are inflated; its spec
+stage took 23.7 minutes and its longest single ngspice run 13.5 minutes (a startup run), close to the
+15-minute limit. ``.ci/run`` prints the CPU time of every bench after the run; the times grow when
+more runs share the cores than there are cores.

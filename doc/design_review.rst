@@ -7,7 +7,7 @@ second review found S1 to S5 against the changed plan. The revision after the fi
 reviewed in the same way and gave T1 to T5, and the first build's own runs gave the repairs B1 to B12
 in the second table. The drawn build was reviewed with Grover estimates of its wiring lumped into
 copies of its extracted netlist, which gave U1 to U5 and the lesser points L1 to L7, and the plan's
-answer was checked again (V1 to V5); the third table holds those that the redrawn tank answers. Every case is kept below with the test or run that covers it. Benches are run with ``signoff sim signoff/lobar.toml BENCH --corner CORNER`` and the
+answer was checked again (V1 to V5); the third table holds those that the redrawn tank answers. The crossings runs and the documents gave X1 to X4, at the end of the third table. Every case is kept below with the test or run that covers it. Benches are run with ``signoff sim signoff/lobar.toml BENCH --corner CORNER`` and the
 whole set with ``make signoff``.
 
 .. list-table::
@@ -300,3 +300,23 @@ Review of the drawn build
      - minor
      - The make targets write project-relative paths.
      - runs/
+   * - X1
+     - Anodes kicked above their cathodes at enable delayed start-up at 125 C and Vtune 0 V.
+     - blocks start-up
+     - Anode hold switches in lobar_var; ss, 125 C remains open.
+     - ``make crossings`` (startup, codes 0 and 7); signoff/pending
+   * - X2
+     - Pushing 1.06 GHz/V at tt, 125 C, 1.71 V.
+     - blocks pushing
+     - Hot compensation in lobar_bias: 0.73 GHz/V.
+     - ``make crossings`` (midtune)
+   * - X3
+     - VBB rang after the start-up kick; 5.8 ns at ss, -40 C, 1.89 V.
+     - blocks start-up
+     - 2 kohm zero on the IREF capacitor, 20 kohm shift load.
+     - ``make crossings`` (startup); ``loopgain``
+   * - X4
+     - IREF needs a source that drives above VCC; ss, 125 C start-up was listed as unbuilt.
+     - minor
+     - Pin tables and operating conditions say so; the pending row lists it as unmet.
+     - doc/datasheet.rst; signoff/pending

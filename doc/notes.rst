@@ -693,7 +693,8 @@ last in the crossings run:
      - 7.0, 7.2, 10.0 ns
      - 1.04 GHz/V pushing at tt, 125 C, 1.71 V
    * - the hot compensation below, three times into R_ref and 90 times into each leg (kept)
-     - 6.89, 6.55 ns, code 7 not settled
+     - 6.89, 6.55 ns, code 7 not settled (6.86, 6.50 ns and not settled with the VBB loop's zero,
+       runs/crossings/startup.txt)
      - none; pushing 0.728 GHz/V at tt, 125 C, 1.71 V
 
 The circuit keeps the hot compensation below ("Pushing at 125 C and 1.71 V"), which holds pushing
@@ -713,7 +714,7 @@ collector alone. Above about 90 C a VBE multiplier on VBB now conducts: three ti
 taken out of R_ref, which holds VBB about 0.13 V lower at tt, 125 C, 1.71 V, and 90 times it enters
 each core emitter node behind its choke, which keeps the core current; a copy adds to the buffer's
 gate reference. It is off below about 60 C. Pushing there fell to 0.728 GHz/V at -1.89 dBm (runs of
-commit df00aec). Without the emitter legs the pushing fell to 0.55 GHz/V but the output power to
+commit df00aec; 0.735 GHz/V at -1.86 dBm with the VBB loop's zero, runs/crossings/midtune.txt). Without the emitter legs the pushing fell to 0.55 GHz/V but the output power to
 -6.6 dBm; a separate mirror for the R_ref current gave 0.74 GHz/V and cost start-up (6.05 ns at
 tt, 125 C, 1.71 V).
 

@@ -17,8 +17,9 @@ failures included. They are not edited by hand.
    * - crossings/startup.txt, crossings/midtune.txt, crossings/sweep.txt
      - ``make crossings``
      - what ``signoff sim runs/crossings.toml BENCH -j 2 --samples 0`` printed for every crossing
-       corner, with the drawn leaf cells, their straps and the present 12 ns startup deck and 1.0 ns
-       kicked sweep points, paths given from the project's root
+       corner, with the drawn leaf cells, their straps, the present 14 ns startup deck at a 0.25 ps
+       step and the 1.0 ns kicked sweep points, paths given from the project's root; a bench that
+       misses a row ends with the line "exit 1 from signoff sim"
    * - sweep_mismatch.txt
      - ``make sweep-mismatch``
      - what ``signoff sim signoff/lobar.toml sweep -j 2 --corner tt --samples 10`` printed, ten fixed

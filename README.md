@@ -35,53 +35,52 @@ whole-circuit figure below comes from their capacitance-only extraction, with th
 and resistance of their wiring as straps at the cell ports and the bias and the buffer as schematics
 (source "extracted"); a block bench on a schematic block is marked "schematic", the layout script's
 estimates "layout", and the Python model's estimates "model". Every figure comes from the whole `signoff
-run signoff/lobar.toml` that `.ci/run` made from a fresh clone of commit a111b07 (14.7 minutes, 96
-CPU-minutes of simulation on 8 cores), and the run of commit 91b9c2e, whose changes since are the planted
-model fault and the documents, printed the same figures and caught both planted faults (14.6 minutes). One bench at one corner is `signoff sim signoff/lobar.toml BENCH
+run signoff/lobar.toml` of commit f791835 (SIGNOFF OPEN, every failed row on the pending list, both
+planted faults caught), run with the document changes since then in the working tree. One bench at one corner is `signoff sim signoff/lobar.toml BENCH
 --corner CORNER`. The specification's limits are in signoff/lobar.limits.toml, and the rows that are not
-met are listed with their reasons in signoff/pending. Every transient frequency is corrected for the
-0.5 ps trapezoidal step; against a 0.125 ps run the corrected figure is 0.05 to 0.09% high (doc/notes.rst,
+met are listed with their reasons in signoff/pending. Every transient frequency is corrected for its
+trapezoidal step (0.5 ps, 0.25 ps in the startup bench); against a 0.125 ps run the corrected figure is 0.05 to 0.09% high (doc/notes.rst,
 "Frequency read with the transient step's error").
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Start-up, EN to 90% amplitude (band 4) | at most 5 ns | 2.31 ns | 3.44 ns | 2.08 ns | startup | extracted |
-| Start-up over 10 mismatch seeds | at most 5 ns | 2.21 to 2.40 ns (10) |  |  | startup | extracted |
-| Start-up at band codes 0 and 7, Vtune 0 V (project) | at most 5 ns | 2.84, 3.34 ns | 3.68, 4.91 ns | 4.12, 3.46 ns | startup | extracted |
-| Clean period, spread of settled periods | at most 1% (tt) | 0.16% | 0.14% | 0.14% | startup | extracted |
-| Frequency at band 4, Vtune = VCC/2 |  | 76.23 GHz | 73.99 GHz | 78.93 GHz | startup | extracted |
-| Output power at band 4 |  | 0.48 dBm | -0.62 dBm | 0.83 dBm | startup | extracted |
-| Output power over 10 mismatch seeds | at least -3 dBm | 0.25 to 0.77 dBm (10) |  |  | startup | extracted |
-| Supply power at band 4 | at most 130 mW (tt) | 64.4 mW | 58.9 mW | 69.5 mW | startup | extracted |
-| Supply current at band 4 |  | 35.8 mA | 34.5 mA | 36.8 mA | startup | extracted |
-| Second harmonic at OUTP and OUTN, third harmonic differential |  | -11.7, -11.6, -25.6 dBc | -13.1, -13.1, -27.0 dBc | -11.7, -11.7, -25.6 dBc | startup | extracted |
-| Peak VCE from enable, once the core conducts (project) | at most 1.6 V | 1.75 V | 1.69 V | 1.87 V | startup | extracted |
-| Amplitude drift across the measured window (project) | at most 0.5% | 0.04% | 0.10% | 0.02% | startup | extracted |
-| In-phase against differential swing, codes 0 and 7 (project) | at most -6 dB | -15.5, -19.9 dB | -16.5, -22.9 dB | -15.8, -18.8 dB | startup | extracted |
-| Best band's margin over 76 to 77 GHz | at least 0 GHz | +0.03 GHz | -1.85 GHz | -1.36 GHz | sweep | extracted |
-| Band span, codes 7 to 0 |  | 74.90 to 77.66 GHz | 73.03 to 75.15 GHz | 77.36 to 80.30 GHz | sweep | extracted |
-| Least overlap of adjacent bands | at least 0.5 GHz (project 1.0) | 0.71 GHz | 0.66 GHz | 1.04 GHz | sweep | extracted |
+| Start-up, EN to 90% amplitude (band 4) | at most 5 ns | 2.42 ns | 3.36 ns | 2.10 ns | startup | extracted |
+| Start-up over 10 mismatch seeds | at most 5 ns | 2.26 to 2.74 ns (10) |  |  | startup | extracted |
+| Start-up at band codes 0 and 7, Vtune 0 V (project) | at most 5 ns | 2.27, 2.70 ns | 3.09, 4.08 ns | 2.05, 2.20 ns | startup | extracted |
+| Clean period, spread of settled periods | at most 1% (tt) | 0.04% | 0.04% | 0.04% | startup | extracted |
+| Frequency at band 4, Vtune = VCC/2 |  | 76.22 GHz | 74.02 GHz | 78.90 GHz | startup | extracted |
+| Output power at band 4 |  | 0.66 dBm | -0.46 dBm | 0.92 dBm | startup | extracted |
+| Output power over 10 mismatch seeds | at least -3 dBm | 0.03 to 1.45 dBm (10) |  |  | startup | extracted |
+| Supply power at band 4 | at most 130 mW (tt) | 67.2 mW | 61.5 mW | 74.2 mW | startup | extracted |
+| Supply current at band 4 |  | 37.3 mA | 36.0 mA | 39.3 mA | startup | extracted |
+| Second harmonic at OUTP and OUTN, third harmonic differential |  | -12.5, -12.4, -25.2 dBc | -13.9, -13.8, -26.7 dBc | -13.8, -13.6, -24.9 dBc | startup | extracted |
+| Peak VCE from enable, once the core conducts (project) | at most 1.6 V | 1.76 V | 1.70 V | 1.87 V | startup | extracted |
+| Amplitude drift across the measured window (project) | at most 0.5% | 0.06% | 0.13% | 0.07% | startup | extracted |
+| In-phase against differential swing, codes 0 and 7 (project) | at most -6 dB | -16.2, -21.2 dB | -17.0, -24.0 dB | -16.8, -22.0 dB | startup | extracted |
+| Best band's margin over 76 to 77 GHz | at least 0 GHz | +0.01 GHz | -1.89 GHz | -1.43 GHz | sweep | extracted |
+| Band span, codes 7 to 0 |  | 74.97 to 77.61 GHz | 73.08 to 75.11 GHz | 77.43 to 80.27 GHz | sweep | extracted |
+| Least overlap of adjacent bands | at least 0.5 GHz (project 1.0) | 0.68 GHz | 0.64 GHz | 0.98 GHz | sweep | extracted |
 | Bands oscillating at every tuning point | 8 | 8 | 8 | 8 | sweep | extracted |
-| Peak VCE of core and buffer HBTs | at most 1.6 V | 1.37 V | 1.32 V | 1.46 V | sweep | extracted |
-| Peak forward B-C voltage of the core (project) | at most 0.2 V | 0.06 V | 0.10 V | 0.02 V | sweep | extracted |
-| Base swing spread over bands and tuning (project) | at most 30% | 16.7% | 24.8% | 29.6% | sweep | extracted |
-| Emitter common mode at 2f0, largest |  | 37.0 mV | 29.8 mV | 45.6 mV | sweep | extracted |
-| Step-corrected frequency against a 0.125 ps run |  | 0.069% | 0.048% | 0.091% | sweep | extracted |
-| One band over 76 to 81 GHz (stretch) | at least 0 GHz | -3.34 GHz |  |  | sweep | extracted |
-| Pushing at mid-tune, largest step | at most 1 GHz/V | 0.51 GHz/V | no mid-tune (0.39 GHz/V at 75.15 GHz) | no mid-tune (0.91 GHz/V at 77.36 GHz) | midtune | extracted |
-| Output power at mid-tune | at least -3 dBm | 0.19 dBm | no mid-tune (-1.49 dBm) | no mid-tune (1.07 dBm) | midtune | extracted |
-| Phase noise at 1 MHz, Leeson's estimate | at most -80 dBc/Hz (stretch -87) | -92.6 dBc/Hz | -92.7 dBc/Hz (nearest point, 75.15 GHz) | -91.8 dBc/Hz (nearest point, 77.36 GHz) | model | model |
-| Model frequency error after its correction | at most 1% | 0.61% | 0.31% | 0.63% | model | model against extracted |
-| Model frequency error without the correction | | 1.80% | 0.52% | 3.04% | model | model against extracted |
+| Peak VCE of core and buffer HBTs | at most 1.6 V | 1.37 V | 1.32 V | 1.54 V | sweep | extracted |
+| Peak forward B-C voltage of the core (project) | at most 0.2 V | 0.05 V | 0.09 V | 0 V | sweep | extracted |
+| Base swing spread over bands and tuning (project) | at most 30% | 16.7% | 26.1% | 19.0% | sweep | extracted |
+| Emitter common mode at 2f0, largest |  | 34.2 mV | 27.3 mV | 42.1 mV | sweep | extracted |
+| Step-corrected frequency against a 0.125 ps run |  | 0.063% | 0.040% | 0.083% | sweep | extracted |
+| One band over 76 to 81 GHz (stretch) | at least 0 GHz | -3.39 GHz |  |  | sweep | extracted |
+| Pushing at mid-tune, largest step | at most 1 GHz/V | 0.46 GHz/V | no mid-tune (0.39 GHz/V at the nearest point) | no mid-tune (0.66 GHz/V at the nearest point) | midtune | extracted |
+| Output power at mid-tune | at least -3 dBm | 0.38 dBm | no mid-tune (-1.35 dBm) | no mid-tune (0.79 dBm) | midtune | extracted |
+| Phase noise at 1 MHz, Leeson's estimate | at most -80 dBc/Hz (stretch -87) | -92.5 dBc/Hz | -92.5 dBc/Hz (nearest point) | -91.4 dBc/Hz (nearest point) | model | model |
+| Model frequency error after its correction | at most 1% | 0.62% | 0.32% | 0.62% | model | model against extracted |
+| Model frequency error without the correction | | 1.72% | 0.59% | 2.86% | model | model against extracted |
 | Largest tank path inside a drawn cell (project) | at most 1.5 pH | 11.45 pH |  |  | paths | layout |
 | Paths of 0.5 pH or more that no strap carries (project) | 0 | 1 |  |  | paths | layout |
-| Core against tank loss at code 7 (project) | at least 1.5 | 1.37 | 1.22 | 1.48 | tank | extracted |
-| k = (C1 + C_BE) / C_BE (project) | at least 2 | 3.33 | 3.69 | 3.11 | tank | extracted |
-| Resonance change for 10% more core current (project) | at most 0.3% | 0.32% | 0.21% | 0.40% | tank | extracted |
-| Varactor change, 0 V to VCC (project) | at least 8% | 9.79% | 8.49% | 13.07% | tune_cv | extracted |
+| Core against tank loss at code 7 (project) | at least 1.5 | 1.35 | 1.20 | 1.44 | tank | extracted |
+| k = (C1 + C_BE) / C_BE (project) | at least 2 | 3.33 | 3.69 | 3.13 | tank | extracted |
+| Resonance change for 10% more core current (project) | at most 0.3% | 0.31% | 0.20% | 0.40% | tank | extracted |
+| Varactor change, 0 V to VCC (project) | at least 8% | 9.54% | 8.39% | 12.72% | tune_cv | extracted |
 | Bank LSB step, on/off ratio, Q on (project) | at least 4 fF, 2.5, 2.5 | 4.14 fF, 1.58, 3.51 | 3.40 fF, 1.45, 2.95 | 3.64 fF, 1.53, 3.80 | bank | extracted |
-| Bias loops, least phase margin (project) | at least 45 deg | 53.9 deg | 56.2 deg | 55.8 deg | loopgain | schematic |
-| Bias current (project) | at most 2 mA | 1.89 mA | 1.70 mA | 1.98 mA | bias | schematic |
+| Bias loops, least phase margin (project) | at least 45 deg | 68.9 deg | 62.9 deg | 73.1 deg | loopgain | schematic |
+| Bias current (project) | at most 2 mA | 1.90 mA | 1.71 mA | 1.96 mA | bias | schematic |
 | Buffer output power (stretch) | at least 0 dBm | 3.86 dBm | 4.16 dBm | 2.84 dBm | buffer | schematic |
 
 No band reaches 76.5 GHz at slow_cold or fast_hot, so those corners have no mid-tune point. The
@@ -122,8 +121,8 @@ a virtual environment in build/venv from the system's python3 and install requir
 and every bench runs with that environment's python3.
 
 Two longer runs are make targets outside CI, whose printed results are committed under runs/:
-`make crossings` (the startup and sweep benches at the crossings of the specification's ranges that
-the three corners leave out) and `make sweep-mismatch` (the sweep on ten fixed seeds at tt).
+`make crossings` (the startup, midtune and sweep benches at the crossings of the specification's
+ranges that the three corners leave out; doc/design.rst, "Verification", sums up its record) and `make sweep-mismatch` (the sweep on ten fixed seeds at tt).
 
 After a whole run, `make datasheet RUN="..."` draws the plots into doc/ and writes the datasheet's
 tables (doc/datasheet_figures.rst, a generated file) from build/signoff/lobar, with RUN naming the run
