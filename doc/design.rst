@@ -449,12 +449,11 @@ rerun (signoff/pending).
 CPU budget
 ----------
 
-A sweep point of 1.0 ns costs about 9 s of one core on the drawn leaf cells with their straps, so the
-sweep takes about 9 to 14 CPU-minutes per corner and runs four points at a time. A 14 ns startup run at
-the 0.25 ps step costs about 3.5 to 4 CPU-minutes when it has a core to itself, and the model bench
-about 4.6 CPU-minutes per corner. The whole run of commit f791835 counted 186 CPU-minutes of simulation
-(startup 112, sweep 40, model 14, midtune 11; ``python3 -m lobar.cputime build/signoff/lobar``), but
-the crossings runs shared the 8 cores for its first 8 minutes, so these times are inflated; its spec
-stage took 23.7 minutes and its longest single ngspice run 13.5 minutes (a startup run), close to the
-15-minute limit. ``.ci/run`` prints the CPU time of every bench after the run; the times grow when
-more runs share the cores than there are cores.
+A sweep point of 1.0 ns costs about 9 s of one core on the drawn leaf cells with their straps, and
+the sweep runs four points at a time. A 14 ns startup run at the 0.25 ps step costs about 3.5 to 4
+CPU-minutes when it has a core to itself. ``.ci/run`` from a fresh clone of commit 35e6387 took 36
+minutes on 8 cores and counted 220 CPU-minutes of simulation (startup 132, sweep 49, model 19,
+midtune 11; ``python3 -m lobar.cputime build/signoff/lobar``, whose times grow when more runs share
+the cores than there are cores); its spec stage took 26 minutes and the two planted faults 5.6
+minutes, and its longest single ngspice run took 13.6 minutes (a startup run), close to the
+15-minute limit. ``.ci/run`` prints the CPU time of every bench after the run.
