@@ -231,7 +231,7 @@ header turns on, its edge couples through 24 fF into a small NMOS that pulls the
 down for about 1.5 ns, so VBB, VGB and VCAS charge at several times their static currents. The
 pulse draws no static current.
 
-While VBB rises after enable the IREF pin stands about a VBE above it (it peaks at 2.16 V at slow_cold in ``bias``), and the shunt
+While VBB rises after enable the IREF pin stands about a VBE above it (it peaks at 2.16 V at slow_cold in ``bias``, whole run of commit f791835), and the shunt
 follower's gate a VBE lower, so the shunt is off. When VBB arrives the pin falls back to about 0.1 V
 above VBB and the gate must follow it down through the shift follower's 20 kohm load; with 39 kohm
 the gate lagged, the shunt turned on late, and VBB overshot and then sagged below its final level,
@@ -245,7 +245,8 @@ each. A small NMOS drain diode catches the negative edge when VBB falls at disab
 Above about 90 C a hot compensation conducts: a follower from VBB into a VBE multiplier set near
 2.2 VBE feeds a PMOS mirror whose NMOS copy takes three times its current out of R_ref, which holds
 VBB down, and puts 90 times it into each core emitter node behind its choke, which holds the core
-current. At tt, 125 C and 1.71 V VBB sits 0.13 V lower with it, and the core's collector keeps its
+current. At tt, 125 C and 1.71 V VBB sits 0.13 V lower with it (operating points run by hand, not
+kept), and the core's collector keeps its
 B-C junction out of forward bias at the swing peaks (Design notes, "Pushing at 125 C and 1.71 V").
 Below about 60 C it carries no current.
 
@@ -430,7 +431,8 @@ present decks. Start-up at band 4 and VCC/2 takes 1.58 to 3.13 ns, and at codes 
 0 V 1.52 to 4.15 ns, at eleven of the thirteen corners. At ss transistors with wcs passives and 125 C
 the core has too little gain: 6.86 ns at 1.71 V and 5.01 ns at 1.89 V at band 4, 6.50 and 5.14 ns
 at code 0, and code 7 at Vtune 0 V has not settled by the end of the 14 ns run at either supply
-(signoff/pending; Design notes, "Start-up at ss and 125 C"). A band reaches 76.5 GHz at six of the
+(signoff/pending; Design notes, "Start-up at ss and 125 C"). Other band codes and Vtune = VCC are
+not timed at the crossings. A band reaches 76.5 GHz at six of the
 corners, where the pushing is 0.36 to 0.73 GHz/V and the mid-tune output power -2.36 to 2.50 dBm; the
 largest pushing is at tt and 125 C (0.735 GHz/V at 1.71 V, 0.726 at 1.89 V).
 
@@ -450,8 +452,9 @@ CPU budget
 ----------
 
 A sweep point of 1.0 ns costs about 9 s of one core on the drawn leaf cells with their straps, and
-the sweep runs four points at a time. A 14 ns startup run at the 0.25 ps step costs about 3.5 to 4
-CPU-minutes when it has a core to itself. ``.ci/run`` from a fresh clone of commit 35e6387 took 36
+the sweep runs four points at a time. A 14 ns startup run at the 0.25 ps step costs about 3.7
+CPU-minutes when it has a core to itself (``signoff sim runs/crossings.toml startup --corner
+slow_cold_high``, three runs on three cores). ``.ci/run`` from a fresh clone of commit 35e6387 took 36
 minutes on 8 cores and counted 220 CPU-minutes of simulation (startup 132, sweep 49, model 19,
 midtune 11; ``python3 -m lobar.cputime build/signoff/lobar``, whose times grow when more runs share
 the cores than there are cores); its spec stage took 26 minutes and the two planted faults 5.6

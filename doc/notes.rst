@@ -662,7 +662,8 @@ VBB then overshot, and the reference HBT saturated, which stopped the startup de
 1.89 V and at ff transistors against wcs passives. Driven from VBB, tt, 125 C and 1.71 V starts in
 3.15 ns at code 0 and 3.38 ns at code 7 (runs/crossings/startup.txt of commit df00aec). Each switch
 adds about 3 fF to its anode when off, which L_B (10.02 pH) takes back, and the tuning change at
-slow_cold fell to 5.66% on the extracted tune (row tune_change, listed in signoff/pending).
+slow_cold fell to 5.66% on the extracted tune (row tune_change, whole run of commit f791835, listed in
+signoff/pending).
 
 Start-up at ss and 125 C
 ------------------------
@@ -671,10 +672,10 @@ With wcs passives at 125 C the rsil reference lifts V_E and VBB, and the core ha
 tank loss. In the crossings run of commit df00aec, ss, 125 C, 1.71 V takes 6.89 ns at band 4 and
 VCC/2 and 6.55 ns at code 0 with Vtune 0 V, and code 7 with Vtune 0 V has not settled when the
 window opens (13.79 ns); at 1.89 V the figures are 5.01 and 5.16 ns, and code 7 again does not settle.
-With an ideal anode hold and an ideal 4 mA more in each emitter leg at the present VBB, the same
-netlist started in 3.9, 3.2 and 4.4 ns at 1.71 V, so the core current at that corner, not the anodes
-alone, sets the start. Three changes were run on copies of the netlist with the drawn cells, the
-last in the crossings run:
+With an ideal anode hold and an ideal 4 mA more in each emitter leg at the present VBB, a copy of the
+same netlist (run by hand, not kept) started in 3.9, 3.2 and 4.4 ns at 1.71 V, so the core current at that corner, not the anodes
+alone, sets the start. Three changes were run with the drawn cells, the first two on copies of the
+netlist by hand (runs not kept), the last in the crossings run:
 
 .. list-table::
    :header-rows: 1
@@ -710,7 +711,8 @@ At tt, 125 C and 1.71 V band 0 reaches 76.5 GHz near Vtune = 1.35 V, and the pus
 reference lifts VBB to about 1.55 V at 125 C, so at 1.71 V the core's collector sits only about
 0.16 V above its base, and the swing peaks bring the B-C junction near forward bias. Holding the bias
 and buffer supplies fixed while VCC moved left the pushing unchanged, so it comes through the core's
-collector alone. Above about 90 C a VBE multiplier on VBB now conducts: three times its current is
+collector alone (transients on a copy of the netlist, run by hand and not kept, as are the other
+trials and the VBB figures of this entry). Above about 90 C a VBE multiplier on VBB now conducts: three times its current is
 taken out of R_ref, which holds VBB about 0.13 V lower at tt, 125 C, 1.71 V, and 90 times it enters
 each core emitter node behind its choke, which keeps the core current; a copy adds to the buffer's
 gate reference. It is off below about 60 C. Pushing there fell to 0.728 GHz/V at -1.89 dBm (runs of
@@ -723,7 +725,8 @@ Startup deck stopped at the 0.5 ps step
 
 With the anode hold and the hot compensation, the trapezoidal step stalled at ff transistors against
 wcs passives while the reference HBTs saturate for a moment after enable, and the gear repeat that
-completed the run left the error in its log, which voids the run. The startup deck now steps at
+completed the run left the error in its log, which voids the run (crossings runs before commit
+c31ec82). The startup deck now steps at
 0.25 ps, and its post script corrects the frequency for that step.
 
 VBB ringing after the start-up kick
@@ -733,7 +736,9 @@ With the anode hold, ss transistors with wcs passives at -40 C and 1.89 V on the
 started in 5.07 ns at band 4 and VCC/2 and in 5.81 ns at codes 0 and 7 with Vtune 0 V (``make
 crossings``, runs/crossings/startup.txt of commit 8481ba8). The output grew from about 2.4 ns after
 EN, overshot to 140% of its final amplitude at 4.4 ns and sagged to 83% at 5.6 ns, following VBB,
-which overshot to 1.62 V and sagged to 1.31 V against its final 1.45 V. While VBB rises the IREF pin
+which overshot to 1.62 V and sagged to 1.31 V against its final 1.45 V (traces of the same deck rerun
+by hand with VBB, the IREF pin and the hold node saved; these and the trials below were run on copies
+of the netlist and not kept). While VBB rises the IREF pin
 stands a VBE above it (2.5 V at that corner) to drive the start-up follower, and the shunt follower's
 gate, a VBE below the pin, holds the shunt off. Once VBB arrives the pin comes down only as fast as
 the reference's small excess current discharges it, and the shunt's gate then followed through the
@@ -744,9 +749,10 @@ same corner took 4.79 ns.
 
 The IREF capacitor now sits behind 2 kohm of rppd, a zero near 0.8 GHz that lifts the VBB loop's
 phase margin from 52 to 57 degrees to 85 to 93 degrees (``loopgain``), and the shift follower's load
-is 20 kohm, which adds about 30 uA (``bias``: 1.96 mA at fast_hot against 2 mA). On copies of the
-netlist either change alone removed the sag; a 60 um shunt follower made it worse (7.20 ns), because
-its larger gate discharged more slowly still, and a 100 fF IREF capacitor halved, a weaker pull-up or
-a weaker hold pulse helped little. Start-up at that corner is now 3.12 ns at band 4 and 2.89 and 3.68
+is 20 kohm, which adds about 30 uA (``bias``: 1.96 mA at fast_hot against 2 mA, whole run of commit
+f791835). On the copies, a 13 kohm load alone or the 2 kohm zero alone took code 0 to 2.84 and
+2.87 ns (with the zero alone VBB still dipped 0.05 V below its final level); a 60 um shunt follower
+made it worse (7.20 ns), because its larger gate discharged more slowly still; the IREF capacitor
+halved to 50 fF gave 5.41 ns, a weaker hold pulse 5.66 ns and a 0.23 mA pull-up 5.89 ns. Start-up at that corner is now 3.12 ns at band 4 and 2.89 and 3.68
 ns at codes 0 and 7, and ff, -40 C, 1.89 V fell from 3.15 to 1.58 ns (runs/crossings/startup.txt);
 tt, 125 C, 1.71 V stays at 3.10 and 3.31 ns.
