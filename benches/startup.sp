@@ -28,7 +28,7 @@ xdut vcc 0 iref en band2 band1 band0 vtunep vtunen outp outn lobar
 
 * tank noise held for 5 ps: about 29 pA/rtHz at 77 GHz from the tank bench's .noise at tt (28.5 in the last whole run)
 itank 0 xdut.basep dc 0 trrandom(2 5p 0 12u 0)
-.save v(outp) v(outn) v(vccs) i(vvcc) v(xdut.colp) v(xdut.coln) v(xdut.emitp) v(xdut.emitn) v(xdut.xbuffer.dp) v(xdut.xbuffer.dn) v(xdut.basep) v(xdut.basen) v(xdut.rep)
+.save v(outp) v(outn) v(vccs) i(vvcc) v(xdut.colp) v(xdut.coln) v(xdut.emitp) v(xdut.emitn) v(xdut.xbuffer.dp) v(xdut.xbuffer.dn) v(xdut.basep) v(xdut.basen) v(xdut.rep) v(iref)
 
 .control
 * a 0.25 ps step: at 0.5 ps the step stalled while the reference hbts of the bias
@@ -56,7 +56,7 @@ if $complete eq 0
 end
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(outp) v(outn) v(vccs) i(vvcc) v(xdut.colp) v(xdut.coln) v(xdut.emitp) v(xdut.emitn) v(xdut.xbuffer.dp) v(xdut.xbuffer.dn) v(xdut.basep) v(xdut.basen) v(xdut.rep)
+wrdata startup.txt v(outp) v(outn) v(vccs) i(vvcc) v(xdut.colp) v(xdut.coln) v(xdut.emitp) v(xdut.emitn) v(xdut.xbuffer.dp) v(xdut.xbuffer.dn) v(xdut.basep) v(xdut.basen) v(xdut.rep) v(iref)
 rusage time
 .endc
 .end

@@ -23,7 +23,7 @@ CONDUCTING_SHARE = 0.1
 STARTUP_LIMIT_NS = 5.0
 LOAD_OHM = 100.0
 FIGURES = ["freq_ghz", "t90_ns", "period_spread_pct", "pout_dbm", "power_mw", "supply_ma", "inphase_db",
-           "hd2_outp_dbc", "hd2_outn_dbc", "hd3_dbc", "window_drift_pct", "vce_enable_v"]
+           "hd2_outp_dbc", "hd2_outn_dbc", "hd3_dbc", "window_drift_pct", "vce_enable_v", "iref_peak_v"]
 
 
 def inphase_db(time, output, common, start, stop):
@@ -66,8 +66,16 @@ def conducting_from(time, emitter_resistor):
     return float(time[above[0]])
 
 
+def iref_peak(time, iref):
+    """Highest voltage of the IREF pin from enable on: the compliance that the reference source needs."""
+    after = time >= ENABLE_S
+    if not np.any(after):
+        raise MeasureError("no points after enable")
+    return float(iref[after].max())
+
+
 def figures(path, gear=False):
-    waves = read_waves(path, NODES + ["v(vccs)", "i(vvcc)"])
+    waves = read_waves(path, NODES + ["v(vccs)", "i(vvcc)", "v(iref)"])
     time = waves["time"]
     output = waves["v(outp)"] - waves["v(outn)"]
 
@@ -92,6 +100,7 @@ def figures(path, gear=False):
         "freq_read_ghz": read / 1e9,
         "window_drift_pct": window_drift_pct(time, output, FINAL_START_S, FINAL_STOP_S),
         "vce_enable_v": swings(waves, conducting_from(time, waves["v(xdut.rep)"]), FINAL_STOP_S)["vce_peak_v"],
+        "iref_peak_v": iref_peak(time, waves["v(iref)"]),
         "t90_ns": t90 * 1e9,
         "period_spread_pct": spread,
         "pout_dbm": power_dbm(amplitude, LOAD_OHM),
@@ -124,11 +133,13 @@ def main():
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    # a growing output's window figures are not the settled ones, so only its start-up bound is printed
+    # a growing output's window figures are not the settled ones, so only its start-up bound and the
+    # IREF pin's peak, which the window does not bear on, are printed
     if not values["settled"]:
         print(f"output not settled when the window opens at {FINAL_START_S * 1e9:g} ns: t90_ns is the time that "
-              f"the start-up is known to exceed, and no other figure is printed")
+              f"the start-up is known to exceed, and no figure of the window is printed")
         print(f"t90_ns = {values['t90_ns']:.6g}")
+        print(f"iref_peak_v = {values['iref_peak_v']:.6g}")
         return 0
     print(f"core V_E {values['ve_v']:.3f} V, base swing {values['base_swing_v']:.3f} V, "
           f"collector swing {values['collector_swing_v']:.3f} V, peak VCE {values['vce_peak_v']:.3f} V settled")

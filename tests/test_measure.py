@@ -103,7 +103,10 @@ def write_table(path, time, outp, outn):
                "v(xdut.colp)": np.full_like(time, 1.75), "v(xdut.coln)": np.full_like(time, 1.75),
                "v(xdut.emitp)": flat, "v(xdut.emitn)": flat, "v(xdut.xbuffer.dp)": flat + 0.2,
                "v(xdut.xbuffer.dn)": flat + 0.2, "v(xdut.basep)": flat + 1.0, "v(xdut.basen)": flat + 1.0,
-               "v(xdut.rep)": flat - 0.1}
+               "v(xdut.rep)": flat - 0.1,
+               # IREF held low until enable, then a 2.3 V peak at 0.5 ns and 1.5 V running
+               "v(iref)": np.where(time < startup.ENABLE_S, 0.1,
+                                   1.5 + 0.8 * np.exp(-((time - 0.5e-9) / 0.1e-9) ** 2))}
     with open(path, "w") as handle:
         handle.write(" time " + " ".join(columns) + "\n")
         for row in zip(time, *columns.values()):
@@ -121,6 +124,7 @@ def test_startup_figures_of_synthetic_output(tmp_path):
     assert values["freq_read_ghz"] == pytest.approx(77.0, rel=1e-4)
     assert values["window_drift_pct"] < 0.05
     assert values["vce_enable_v"] == pytest.approx(1.35, abs=1e-6)
+    assert values["iref_peak_v"] == pytest.approx(2.3, abs=1e-3)
     assert values["pout_dbm"] == pytest.approx(10 * math.log10(0.04 / 200 / 1e-3), abs=0.1)
     assert values["t90_ns"] == pytest.approx(1e9 * tau * math.log(10), abs=1e9 * 3 / FREQ)
     assert values["period_spread_pct"] < 0.1
@@ -225,14 +229,15 @@ def test_startup_fails_without_waveform(tmp_path):
         startup.figures(tmp_path / "startup.txt")
 
 
-def test_growing_start_prints_only_its_bound(tmp_path, monkeypatch, capsys):
+def test_growing_start_prints_only_its_bound_and_the_iref_peak(tmp_path, monkeypatch, capsys):
     growing_start(tmp_path / "startup.txt", startup.FINAL_STOP_S)
     (tmp_path / "run.log").write_text("")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert startup.main() == 0
-    printed = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
-    assert len(printed) == 1 and printed[0].startswith("t90_ns = ")
-    assert float(printed[0].split(" = ")[1]) > startup.STARTUP_LIMIT_NS
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert sorted(printed) == ["iref_peak_v", "t90_ns"]
+    assert float(printed["t90_ns"]) > startup.STARTUP_LIMIT_NS
+    assert float(printed["iref_peak_v"]) == pytest.approx(2.3, abs=1e-3)
 
 
 def test_no_cycle_before_the_window_bounds_at_its_opening():
