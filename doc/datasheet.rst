@@ -53,7 +53,7 @@ Pins
      - ground and substrate
    * - IREF
      - input
-     - 0.5 mA into the pin, from a source that can drive the pin above VCC during enable
+     - 0.5 mA into the pin, from a source that can drive the pin to at least 2.5 V during enable
      - reference current; fed from the VCC rail, the VCO fails to start within 5 ns
    * - EN
      - input
@@ -85,12 +85,17 @@ Operating conditions
    * - junction temperature
      - -40 to 125 C
    * - reference current
-     - 0.5 mA into IREF, from a source that can drive the pin above VCC during enable: the pin runs at
-       1.48 to 1.57 V and peaks at 1.83 V at tt, 2.16 V at slow_cold and 1.59 V at fast_hot (``bias``,
-       whole run of commit f791835). Fed from the VCC rail the VCO fails to start within 5 ns: with
-       IREF from a 1:1 sg13_hv_pmos mirror (40 um / 0.45 um) on VCC in place of the bench source, the
-       startup decks of that run, rerun once by hand at band 4 and Vtune = VCC/2, had not settled when
-       the window opened at 12 ns at tt and slow_cold and took 9.2 ns at fast_hot
+     - 0.5 mA into IREF, from a source that can drive the pin to at least 2.5 V during enable. In the
+       whole circuit the pin peaks after enable at 2.39 V at tt, 2.43 V at slow_cold and 2.25 V at
+       fast_hot (highest of band 4 and codes 0 and 7), at 2.36 to 2.40 V over the ten mismatch
+       samples at tt and band 4 (``signoff sim signoff/lobar.toml startup`` of commit 95446c2), and
+       at 2.21 to 2.48 V at the thirteen crossings, highest at ss, -40 C, 1.89 V with wcs passives
+       (``make crossings``, runs/crossings/startup.txt of commit 95446c2). Once settled it runs at
+       1.48 to 1.57 V (``bias``, whole run of commit f791835). Fed from the VCC rail the VCO fails to
+       start within 5 ns: with IREF from a 1:1 sg13_hv_pmos mirror (40 um / 0.45 um) on VCC in place
+       of the bench source, the startup decks of the whole run of commit f791835, rerun once by hand
+       at band 4 and Vtune = VCC/2, had not settled when the window opened at 12 ns at tt and
+       slow_cold and took 9.2 ns at fast_hot
    * - logic high on EN and BAND
      - 1.08 to 1.32 V
    * - tuning voltage Vtune

@@ -79,7 +79,7 @@ Ports
      - 0 V
      - ground and substrate
    * - IREF
-     - 0.5 mA into the pin, from a source that can drive the pin above VCC during enable
+     - 0.5 mA into the pin, from a source that can drive the pin to at least 2.5 V during enable
      - reference current; the pin runs near VBB + 0.1 V and rises above VCC while VBB charges (Bias
        and enable). Fed from the VCC rail the VCO fails to start within 5 ns
    * - EN
@@ -231,11 +231,16 @@ header turns on, its edge couples through 24 fF into a small NMOS that pulls the
 down for about 1.5 ns, so VBB, VGB and VCAS charge at several times their static currents. The
 pulse draws no static current.
 
-While VBB rises after enable the IREF pin stands about a VBE above it (it peaks at 2.16 V at slow_cold in ``bias``, whole run of commit f791835), and the shunt
-follower's gate a VBE lower, so the shunt is off. When VBB arrives the pin falls back to about 0.1 V
-above VBB and the gate must follow it down through the shift follower's 20 kohm load; with 39 kohm
-the gate lagged, the shunt turned on late, and VBB overshot and then sagged below its final level,
-which took the oscillation's amplitude with it (Design notes, "VBB ringing after the start-up kick").
+While VBB rises after enable the IREF pin stands about a VBE above it. In the whole circuit, where
+VBB also charges the tank's capacitance on the base nodes that the ``bias`` bench's core stand-in
+leaves out, the pin peaks at 2.25 to 2.43 V at tt, slow_cold and fast_hot and at up to 2.48 V at
+the crossings (at ss, -40 C, 1.89 V with wcs passives), so IREF's source must drive the pin to at
+least 2.5 V (``startup`` and ``make crossings`` of commit 95446c2; Datasheet, "Operating
+conditions"). The shunt follower's gate stands a VBE below the pin, so the shunt is off. When VBB
+arrives the pin falls back to about 0.1 V above VBB and the gate must follow it down through the
+shift follower's 20 kohm load; with 39 kohm the gate lagged, the shunt turned on late, and VBB
+overshot and then sagged below its final level, which took the oscillation's amplitude with it
+(Design notes, "VBB ringing after the start-up kick").
 The 2 kohm zero and the 20 kohm load let VBB settle without an undershoot.
 
 The same rise drives the anode hold: VBB's edge couples through 254 fF into the hold node, which
@@ -426,8 +431,8 @@ ff transistors (ss with wcs and ff with bcs passives, on the logic rail of its p
 on the slow one), and add ss, -40 C, 1.89 V with bcs resistors and ss or ff transistors against the
 opposite passives at 27 C. ``make sweep-mismatch`` runs the sweep on ten fixed seeds at tt.
 
-The record (runs/crossings, drawn leaf cells with their straps) was made at commit f791835 with the
-present decks. Start-up at band 4 and VCC/2 takes 1.58 to 3.13 ns, and at codes 0 and 7 with Vtune
+The record (runs/crossings, drawn leaf cells with their straps) was made at commit f791835, its
+startup part at commit 95446c2, with the present decks. Start-up at band 4 and VCC/2 takes 1.58 to 3.13 ns, and at codes 0 and 7 with Vtune
 0 V 1.52 to 4.15 ns, at eleven of the thirteen corners. At ss transistors with wcs passives and 125 C
 the core has too little gain: 6.86 ns at 1.71 V and 5.01 ns at 1.89 V at band 4, 6.50 and 5.14 ns
 at code 0, and code 7 at Vtune 0 V has not settled by the end of the 14 ns run at either supply

@@ -7,7 +7,7 @@ second review found S1 to S5 against the changed plan. The revision after the fi
 reviewed in the same way and gave T1 to T5, and the first build's own runs gave the repairs B1 to B12
 in the second table. The drawn build was reviewed with Grover estimates of its wiring lumped into
 copies of its extracted netlist, which gave U1 to U5 and the lesser points L1 to L7, and the plan's
-answer was checked again (V1 to V5); the third table holds those that the redrawn tank answers. The crossings runs and the documents gave X1 to X4, at the end of the third table. Every case is kept below with the test or run that covers it. Benches are run with ``signoff sim signoff/lobar.toml BENCH --corner CORNER`` and the
+answer was checked again (V1 to V5); the third table holds those that the redrawn tank answers. The crossings runs and the documents gave X1 to X5, at the end of the third table. Every case is kept below with the test or run that covers it. Benches are run with ``signoff sim signoff/lobar.toml BENCH --corner CORNER`` and the
 whole set with ``make signoff``.
 
 .. list-table::
@@ -320,3 +320,8 @@ Review of the drawn build
      - minor
      - Pin tables and operating conditions say so; the pending row lists it as unmet.
      - doc/datasheet.rst; signoff/pending
+   * - X5
+     - IREF's compliance came from the bias bench, whose peaks are too low for the whole circuit.
+     - minor
+     - The startup bench prints the pin's peak; the source must reach 2.5 V.
+     - ``startup``; ``make crossings``

@@ -16,7 +16,7 @@ failures included. They are not edited by hand.
        temperature and passive ranges that tt, slow_cold and fast_hot leave out
    * - crossings/startup.txt, crossings/midtune.txt, crossings/sweep.txt
      - ``make crossings``
-     - what ``signoff sim runs/crossings.toml BENCH -j 2 --samples 0`` printed for every crossing
+     - what ``signoff sim runs/crossings.toml BENCH -j CROSSING_JOBS --samples 0`` printed for every crossing
        corner, with the drawn leaf cells, their straps, the present 14 ns startup deck at a 0.25 ps
        step and the 1.0 ns kicked sweep points, paths given from the project's root; a bench that
        misses a row ends with the line "exit 1 from signoff sim"
