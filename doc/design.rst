@@ -432,8 +432,8 @@ on the slow one), and add ss, -40 C, 1.89 V with bcs resistors and ss or ff tran
 opposite passives at 27 C. ``make sweep-mismatch`` runs the sweep on ten fixed seeds at tt.
 
 The record (runs/crossings, drawn leaf cells with their straps) was made at commit f791835, its
-startup part at commit 95446c2, with the present decks. Start-up at band 4 and VCC/2 takes 1.58 to 3.13 ns, and at codes 0 and 7 with Vtune
-0 V 1.52 to 4.15 ns, at eleven of the thirteen corners. At ss transistors with wcs passives and 125 C
+startup part at commit 95446c2, with the present decks. Start-up at band 4 and VCC/2 takes 1.58 to
+3.13 ns, and at codes 0 and 7 with Vtune 0 V 1.52 to 4.15 ns, at eleven of the thirteen corners. At ss transistors with wcs passives and 125 C
 the core has too little gain: 6.86 ns at 1.71 V and 5.01 ns at 1.89 V at band 4, 6.50 and 5.14 ns
 at code 0, and code 7 at Vtune 0 V has not settled by the end of the 14 ns run at either supply
 (signoff/pending; Design notes, "Start-up at ss and 125 C"). Other band codes and Vtune = VCC are
