@@ -71,6 +71,8 @@ def iref_peak(time, iref):
     after = time >= ENABLE_S
     if not np.any(after):
         raise MeasureError("no points after enable")
+    if not np.all(np.isfinite(iref[after])):
+        raise MeasureError("the IREF pin's voltage is not finite after enable")
     return float(iref[after].max())
 
 

@@ -224,6 +224,13 @@ def test_inphase_ratio_in_both_orders():
     assert large == pytest.approx(20.0, abs=0.05)
 
 
+@pytest.mark.parametrize("iref, stop", [(np.nan, 2e-9), (1.5, 0.1e-9)])
+def test_iref_peak_fails_without_a_finite_value_after_enable(iref, stop):
+    time = np.linspace(0.0, stop, 50)
+    with pytest.raises(MeasureError):
+        startup.iref_peak(time, np.full_like(time, iref))
+
+
 def test_startup_fails_without_waveform(tmp_path):
     with pytest.raises(MeasureError):
         startup.figures(tmp_path / "startup.txt")
